@@ -1,0 +1,96 @@
+# ilex-stack flow
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON3 ?= python3
+VENV := .venv
+VENV_HDL := .venv-hdl21
+PY := $(VENV)/bin/python
+PY_HDL := $(VENV_HDL)/bin/python
+export PYTHONPATH := $(CURDIR)
+
+CELLS := ilex_dfsei_1
+BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
+
+.PHONY: setup library netlist writebench frame rules names sticks layout lef extract views test check signoff clean
+.DELETE_ON_ERROR:
+
+library: setup names writebench lef extract
+
+# venvs
+setup: $(VENV)/.done $(VENV_HDL)/.done
+
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VENV_HDL)/.done: requirements-hdl21.txt
+	rm -rf $(VENV_HDL)
+	$(PYTHON3) -m venv $(VENV_HDL)
+	$(VENV_HDL)/bin/pip install -q --disable-pip-version-check -r requirements-hdl21.txt
+	touch $@
+
+# netlist
+netlist: $(foreach c,$(CELLS),build/cdl/$(c).cdl)
+
+build/cdl/%.cdl build/cells/%.json: cells/%.py ilex/export.py $(VENV_HDL)/.done
+	$(PY_HDL) -m ilex.export $* --cdl build/cdl/$*.cdl --json build/cells/$*.json
+
+# kit frame and rules
+frame: build/kit/frame.json
+build/kit/frame.json: ilex/frame.py $(VENV)/.done
+	$(PY) -m ilex.frame --out $@ --report build/kit/frame.txt
+
+rules: build/kit/rules.json
+build/kit/rules.json: ilex/rules.py $(VENV)/.done
+	$(PY) -m ilex.rules --out $@
+
+# name check, before anything is drawn
+names: build/names/report.txt
+build/names/report.txt: ilex/names.py $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
+	$(PY) -m ilex.names --out $@ $(foreach c,$(CELLS),build/cells/$(c).json)
+
+# write bench of the flip-flop, which gates its layout
+writebench: build/bench/write/ilex_dfsei_1.txt
+build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl ilex/writebench.py benches/write.sp
+	$(PY) -m ilex.writebench build/cdl/ilex_dfsei_1.cdl --out $@
+
+# sticks, layout, LEF
+sticks: $(foreach c,$(CELLS),build/sticks/$(c).json)
+build/sticks/%.json: build/cdl/%.cdl ilex/sticks.py build/names/report.txt
+	$(PY) -m ilex.sticks $< --out $@ --text build/sticks/$*.txt
+
+layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
+build/gds/ilex_dfsei_1.gds: build/bench/write/ilex_dfsei_1.txt
+build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json ilex/layout.py
+	$(PY) -m ilex.layout $< --rules build/kit/rules.json --frame build/kit/frame.json --out $@
+
+lef: $(foreach c,$(CELLS),build/lef/$(c).lef)
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl ilex/lef.py
+	$(PY) -m ilex.lef $< --cdl build/cdl/$*.cdl --out $@
+
+# extraction by the sign-off tool
+extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/ilex.toml
+	signoff extract signoff/ilex.toml $*
+
+# committed views
+views: $(BUILT_VIEWS)
+	mkdir -p views/cdl views/lef
+	cp build/cdl/*.cdl views/cdl/
+	cp build/lef/*.lef views/lef/
+
+# tests and sign-off
+test: $(VENV)/.done
+	$(PY) -m pytest -q tests
+
+signoff: library
+	mkdir -p build/signoff
+	signoff run signoff/ilex.toml
+
+check: library test signoff
+
+clean:
+	rm -rf build

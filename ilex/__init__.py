@@ -1,0 +1,1 @@
+"""ilex-stack standard cells for IHP SG13G2"""
