@@ -15,7 +15,7 @@ BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
 .PHONY: setup library netlist writebench frame rules names sticks layout lef extract views test check signoff clean
 .DELETE_ON_ERROR:
 
-library: setup names writebench lef extract
+library: setup frame rules names writebench lef extract
 
 # venvs
 setup: $(VENV)/.done $(VENV_HDL)/.done
@@ -87,10 +87,16 @@ test: $(VENV)/.done
 	$(PY) -m pytest -q tests
 
 signoff: library
-	mkdir -p build/signoff
 	signoff run signoff/ilex.toml
 
-check: library test signoff
+# each stage timed, for CI and for you
+check: setup
+	scripts/stage netlists $(MAKE) --no-print-directory netlist names
+	scripts/stage write-bench $(MAKE) --no-print-directory writebench
+	scripts/stage layout $(MAKE) --no-print-directory frame rules sticks layout lef
+	scripts/stage extraction $(MAKE) --no-print-directory extract
+	scripts/stage unit-tests $(MAKE) --no-print-directory test
+	scripts/stage sign-off signoff run signoff/ilex.toml
 
 clean:
 	rm -rf build

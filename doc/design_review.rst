@@ -1,0 +1,89 @@
+Design review findings
+======================
+
+The plan of ilex-stack was examined once before any design work, and a second time later by reading the
+plan and the specification. This page keeps each finding, the change that answers it and the test, run or
+pending row that covers it. A pending row is a line of ``signoff/pending``, which CI prints on every run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 1
+     - The flip-flop cannot write a 1 from floating transfer nodes, because h only reaches
+       VDD Cx/(Cx + Ch) once T0 closes.
+     - high
+     - Each branch has a master latch (an inverter and a clocked feedback inverter), so x and xr stay
+       driven while CLK is high. The deviation from the paper's 24 transistors is recorded with the
+       final count.
+     - The write bench (``make writebench``) at both corners and both clock slews, which gates the
+       layout. Sign-off logic and arcs at both corners are pending rows ``ilex:logic`` and ``ilex:arcs``.
+   * - 2
+     - The CI budget did not close with one deck per characterisation run.
+     - high
+     - One ngspice session for each corner, re-run with alterparam. SEU in four workers, pair study at the
+       typical corner only in CI.
+     - The stage times that ``.ci/run`` prints. Characterisation and the SEU study are pending rows
+       ``roadmap:step:characterisation`` and ``roadmap:study:seu_single``.
+   * - 3
+     - A sweep to 200 uA cannot tell a hardened cell from a plain one.
+     - high
+     - A second sweep to 2 mA gates the hold nodes, and sg13g2_dfrbp_1 runs as a control that must flip.
+     - Spec rows ``hold_node_flips_2mA`` and ``control_flips``, pending until the SEU bench exists
+       (``ilex:spec:hold_node_flips_2mA``, ``ilex:spec:control_flips``, ``roadmap:fault:short_hr_to_h``).
+   * - 4
+     - The planted faults ended in a crash or in no change.
+     - high
+     - The hr to h short is a Metal1 bridge in the layout, and the probed inner nets carry Metal1 labels
+       (h, hr, hb, hbr, x, xr, xb, xbr, clkb_a, clkb_b). A fault's build remakes only its cell's CDL or GDS.
+     - The labels are checked by the layout tests. The faults themselves are pending rows
+       ``roadmap:fault:short_hr_to_h`` and ``roadmap:fault:aoi22_swap_a1_b1``.
+   * - 5
+     - Yosys cannot read the kit's Verilog, so the name check could not run.
+     - high
+     - The name check compiles and simulates the kit models with Icarus Verilog, requires all 84 cells
+       and cross-checks the kit's Liberty functions.
+     - ``tests/test_names.py``: ilex_aoi22_1 refused, ilex_aoi22_2 and ilex_oai22_1 accepted, a missing
+       file, the kit name nokit and a partial read each stop.
+   * - 6
+     - The rebuilt check compared each committed view with itself.
+     - high
+     - Every step writes under build/, ``make views`` copies to views/, and ``[[rebuilt]]`` pairs views/
+       with build/.
+     - Sign-off check rebuilt on every CI run.
+   * - 7
+     - The flow ignores ADDITIONAL_LIBS on ihp-sg13g2.
+     - high
+     - The block uses ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS with CORNERS).
+     - Pending rows ``ilex:routed`` and ``roadmap:step:block``.
+   * - 8
+     - The frame step stopped on the kit's own cells, whose NWell and pSD edges differ.
+     - medium
+     - Rails and ties must agree. NWell and pSD take the value most combinational cells share, and the
+       report lists the others. ``library.abuts`` adds sg13g2_dfrbp_2 and sg13g2_mux4_1.
+     - ``tests/test_frame.py`` and sign-off check abutment with the added neighbours.
+   * - 9
+     - The channel between the rows cannot hold the wiring.
+     - high
+     - Metal1 tracks run over the whole height between the rails, contacted stubs are obstacles, and gate
+       contacts may sit outside the channel. Metal2 is allowed in the flip-flop only, as obstruction.
+     - Sign-off checks drc and lvs on the flip-flop. The routed block is pending (``ilex:routed``).
+   * - 10
+     - Mid-phase strikes miss the write window around the rising edge.
+     - medium
+     - A third strike set steps across the rising edge and is judged against the value D sets there.
+     - Pending row ``roadmap:study:edge_window``.
+   * - 11
+     - The planned cross-check of critical charge cannot hold to a factor of 2.
+     - medium
+     - The injected charge is integrated in ngspice against I0 (tau1 - tau2), and one bisected threshold
+       is re-run with a fixed 1 ps step at 5 % above and below.
+     - Pending row ``roadmap:study:injection_check``.
