@@ -49,7 +49,7 @@ build/kit/rules.json: ilex/rules.py $(VENV)/.done
 
 # name check, before anything is drawn
 names: build/names/report.txt
-build/names/report.txt: ilex/names.py $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
+build/names/report.txt: ilex/names.py ilex/boolean.py $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
 	$(PY) -m ilex.names --out $@ $(foreach c,$(CELLS),build/cells/$(c).json)
 
 # write bench of the flip-flop, which gates its layout

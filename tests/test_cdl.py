@@ -1,0 +1,55 @@
+"""CDL reader"""
+from pathlib import Path
+
+import pytest
+
+from ilex import cdl, kit
+
+CASES = Path(__file__).parent / "cases" / "cdl"
+
+
+def test_inverter_reads_with_continuation():
+    cell = cdl.read(CASES / "inv.cdl")
+    assert cell.name == "ilex_try_inv_1"
+    assert cell.ports == ["Y", "A", "VDD", "VSS"]
+    pmos = [d for d in cell.devices if d.kind == "pmos"][0]
+    assert (pmos.w, pmos.l, pmos.ng) == (pytest.approx(1.12), pytest.approx(0.13), 1)
+    nmos = [d for d in cell.devices if d.kind == "nmos"][0]
+    assert nmos.w == pytest.approx(0.74)
+
+
+def test_lengths():
+    assert cdl.length_um("740.00n", "x") == pytest.approx(0.74)
+    assert cdl.length_um("1.12u", "x") == pytest.approx(1.12)
+    assert cdl.length_um("1.12e-6", "x") == pytest.approx(1.12)
+    with pytest.raises(cdl.CdlError, match="here"):
+        cdl.length_um("wide", "here")
+
+
+def test_garbled_cdl_is_named():
+    with pytest.raises(cdl.CdlError, match="garbled.cdl:3"):
+        cdl.read(CASES / "garbled.cdl")
+
+
+def test_missing_file_is_named(tmp_path):
+    with pytest.raises(cdl.CdlError, match="none.cdl"):
+        cdl.read(tmp_path / "none.cdl")
+
+
+def test_unknown_model_and_open_subckt(tmp_path):
+    path = tmp_path / "odd.cdl"
+    path.write_text(".SUBCKT a Y A VDD VSS\nMN0 Y A VSS VSS nfet w=1u l=1u\n.ENDS\n")
+    with pytest.raises(cdl.CdlError, match="nfet"):
+        cdl.read(path)
+    path.write_text(".SUBCKT a Y A VDD VSS\n")
+    with pytest.raises(cdl.CdlError, match="no .ENDS"):
+        cdl.read(path)
+
+
+def test_kit_netlist_reads_whole():
+    print("reading every subcircuit of the kit's CDL")
+    cells = cdl.parse(kit.stdcell("cdl").read_text(), "kit")
+    assert len(cells) == 84
+    a22oi = cells["sg13g2_a22oi_1"]
+    assert len(a22oi.devices) == 8
+    assert cells["sg13g2_antennanp"].others
