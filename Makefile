@@ -54,7 +54,7 @@ build/names/report.txt: ilex/names.py ilex/boolean.py $(foreach c,$(CELLS),build
 
 # write bench of the flip-flop, which gates its layout
 writebench: build/bench/write/ilex_dfsei_1.txt
-build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl ilex/writebench.py benches/write.sp
+build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl ilex/writebench.py benches/write.sp benches/paper_transfer_reference.cdl
 	$(PY) -m ilex.writebench build/cdl/ilex_dfsei_1.cdl --out $@
 
 # sticks, layout, LEF

@@ -1,0 +1,35 @@
+* The paper's transfer stage as drawn, a schematic reference with x and xr floating while CLK is high
+* Clock inverters, hold stage, output inverter and sizes follow ilex_dfsei_1
+.SUBCKT paper_transfer_reference Q CLK D VDD VSS
+*.PININFO CLK:I D:I Q:O VDD:B VSS:B
+MN0 clkb_a CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 clkb_a CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1 clkb_b CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 clkb_b CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN2 x clkb_a D VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP2 x CLK D VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN6 h CLK x VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP6 h clkb_a x VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN7 xr clkb_b D VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP7 xr CLK D VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN11 hr CLK xr VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP11 hr clkb_b xr VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP12 hb_p h VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP13 hb hr hb_p VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN12 hb hr hb_n VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN13 hb_n h VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP14 hbr_p hr VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP15 hbr h hbr_p VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN14 hbr h hbr_n VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN15 hbr_n hr VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP16 h_p hb VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP17 h hbr h_p VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MN16 h hbr h_n VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN17 h_n hb VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MP18 hr_p hbr VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP19 hr hb hr_p VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MN18 hr hb hr_n VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN19 hr_n hbr VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MN20 Q hb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP20 Q hb VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,160 @@
+"""Write bench"""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ilex import cdl, writebench
+from ilex.writebench import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "writebench"
+VDD = 1.2
+
+
+def good_values():
+    values = {}
+    for check, stored in writebench.EXPECTED.items():
+        for node in ("q", "h", "hr"):
+            values[f"{node}_{check}"] = VDD * stored
+        for node in ("hb", "hbr"):
+            values[f"{node}_{check}"] = VDD * (1 - stored)
+    values.update({"d_w1": 300e-12, "d_w0": 250e-12, "hpeak_w1": VDD})
+    return values
+
+
+def output(values):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in values.items()) + "\n"
+
+
+def one_case(netlist, folder):
+    print(f"running {netlist.name} at typ_1p20V_25C, 18p6ps")
+    return writebench.run(netlist, folder / "report.txt", ["typ_1p20V_25C"], ["18p6ps"], reference=None)
+
+
+@pytest.fixture(scope="module")
+def exported(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("export")
+    print("exporting ilex_dfsei_1")
+    result = subprocess.run(
+        [str(ROOT / ".venv-hdl21" / "bin" / "python"), "-m", "ilex.export", "ilex_dfsei_1",
+         "--cdl", str(folder / "ilex_dfsei_1.cdl"), "--json", str(folder / "ilex_dfsei_1.json")],
+        cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "ilex_dfsei_1.cdl"
+
+
+def test_cell_writes_at_typical_corner_and_fast_slew(exported, tmp_path):
+    passed, errors, lines = one_case(exported, tmp_path)
+    print("\n".join(lines))
+    assert passed and not errors
+    text = (tmp_path / "report.txt").read_text().splitlines()
+    assert text[0].startswith("# ilex.writebench from ")
+    assert text[1].endswith("| pass") and text[-1] == "PASS"
+    assert (tmp_path / "typ_1p20V_25C_18p6ps" / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+
+
+@pytest.mark.parametrize("broken", ["ilex_dfsei_1_no_t2.cdl", "ilex_dfsei_1_q_inverted.cdl"])
+def test_broken_netlist_fails(broken, tmp_path):
+    passed, errors, lines = one_case(CASES / broken, tmp_path)
+    print("\n".join(lines))
+    assert not passed and not errors
+    assert lines[-1] == "FAIL" and "| fail (" in lines[1]
+
+
+def test_command_exits_nonzero_on_fail(tmp_path):
+    result = subprocess.run(
+        [str(ROOT / ".venv" / "bin" / "python"), "-m", "ilex.writebench", str(CASES / "ilex_dfsei_1_no_t2.cdl"),
+         "--out", str(tmp_path / "report.txt"), "--corner", "typ_1p20V_25C", "--slew", "18p6ps", "--reference", "none"],
+        cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 1
+    assert (tmp_path / "report.txt").read_text().splitlines()[-1] == "FAIL"
+
+
+def test_missing_netlist_names_it(tmp_path):
+    with pytest.raises(cdl.CdlError, match="nothere.cdl"):
+        one_case(tmp_path / "nothere.cdl", tmp_path)
+
+
+def test_parser_reads_every_value():
+    values = writebench.parse(output(good_values()), "", "run.out")
+    assert values == pytest.approx(good_values())
+
+
+def test_parser_fails_on_missing_line():
+    values = good_values()
+    del values["hb_k1"]
+    with pytest.raises(BenchError, match=r"run.out: .*hb_k1"):
+        writebench.parse(output(values), "", "run.out")
+
+
+def test_parser_fails_on_garbled_value():
+    text = output(good_values()).replace("q_w0 = 0", "q_w0 = 0.0.1")
+    with pytest.raises(BenchError, match=r"run.out: cannot read the value of q_w0"):
+        writebench.parse(text, "", "run.out")
+
+
+def test_parser_fails_on_empty_value_of_a_level():
+    text = output(good_values()).replace("q_w0 = 0", "q_w0 = ")
+    with pytest.raises(BenchError, match=r"run.out: .*q_w0"):
+        writebench.parse(text, "", "run.out")
+
+
+def test_parser_fails_on_ngspice_error():
+    stderr = "doAnalyses: TRAN:  Timestep too small; time = 7.179e-09\n"
+    with pytest.raises(BenchError, match="run.out: ngspice reported: doAnalyses"):
+        writebench.parse(output(good_values()), stderr, "run.out")
+
+
+def test_parser_accepts_a_failed_delay_only():
+    values = good_values()
+    text = output(values).replace("d_w1 = 3e-10", "d_w1 = ")
+    stdout = text + " meas tran d_w1 trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 rise=1 failed!\n"
+    stderr = "Error: measure  d_w1  trig(TARG) : out of interval\nError: &d_w1: no such variable.\n"
+    assert writebench.parse(stdout, stderr, "run.out")["d_w1"] is None
+
+    level = output(values).replace("q_k1 = 1.2", "q_k1 = ")
+    stdout = level + " meas tran q_k1 find v(q) at=1e-9 failed!\n"
+    with pytest.raises(BenchError, match="run.out: measure q_k1 failed"):
+        writebench.parse(stdout, "Error: measure  q_k1  find(AT) : out of interval\n", "run.out")
+
+
+def test_judge_passes_good_values():
+    assert writebench.judge(good_values(), VDD) == []
+
+
+@pytest.mark.parametrize("name,value,fails", [
+    ("q_w1", 0.9 * VDD - 0.001, True), ("q_w1", 0.9 * VDD + 0.001, False),
+    ("hbr_w1", 0.1 * VDD + 0.001, True), ("hbr_w1", 0.1 * VDD - 0.001, False),
+    ("q_k0", 0.1 * VDD + 0.001, True), ("q_k0", 0.1 * VDD - 0.001, False),
+    ("hb_k0", 0.9 * VDD - 0.001, True), ("hb_k0", 0.9 * VDD + 0.001, False),
+    ("d_w0", -1e-12, True), ("d_w0", 1e-12, False),
+    ("d_w1", writebench.PHASE + 1e-12, True), ("d_w1", writebench.PHASE - 1e-12, False),
+    ("d_w1", None, True),
+])
+def test_judge_limits(name, value, fails):
+    values = good_values()
+    values[name] = value
+    problems = writebench.judge(values, VDD)
+    print(name, value, problems)
+    assert bool(problems) == fails
+    assert all(name in problem for problem in problems)
+
+
+def test_template_placeholder_left_fails():
+    with pytest.raises(BenchError, match="write.sp: no value for CORNER"):
+        writebench.deck_text("* bench @CORNER@\n", {}, "write.sp")
+
+
+def test_template_prints_every_name():
+    names = writebench.echoed(writebench.TEMPLATE.read_text())
+    assert sorted(names) == sorted(writebench.NAMES)
+
+
+def test_deck_without_printed_values_fails(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("* quiet bench\n.end\n")
+    with pytest.raises(BenchError, match="quiet.sp: prints no name = value lines"):
+        writebench.run_deck(deck, CASES / "ilex_dfsei_1_no_t2.cdl", tmp_path / "quiet.txt")
