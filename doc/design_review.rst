@@ -87,3 +87,44 @@ First review
      - The injected charge is integrated in ngspice against I0 (tau1 - tau2), and one bisected threshold
        is re-run with a fixed 1 ps step at 5 % above and below.
      - Pending row ``roadmap:study:injection_check``.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Each case below was
+checked against the plan as it stood, and each of them held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Change
+     - Covered by
+   * - 1
+     - A strike on h while CLK is high pulls x low through T2, the master latch keeps x at 0, and h stays
+       wrong until CLK falls while hb and hbr float. Schematic runs of the first cut (clocked inverter as
+       master feedback) showed h at 0.07 to 0.09 V for 15 ns at both corners.
+     - x and xr are driven by clocked C-elements of xb and xbr, so a struck x floats and the h
+       C-element restores it through T2 (1.6 ns typical, 2.2 ns slow). The cell has 46 transistors.
+     - Spec rows ``long_high_flips`` and ``long_high_cases`` of ``signoff/ilex.toml`` (bench
+       ``benches/long_high.sp``, h and hr struck with 2 mA in a 20 ns high phase, both stored values).
+       ``tests/test_long_high.py`` shows that the bench flags the first cut.
+   * - 2
+     - Setup and hold bisected to the capture-failure point leave clock-to-Q far above the tabulated
+       value at zero slack.
+     - Setup and hold are to be bisected to the point where clock-to-Q grows by a stated limit, with
+       x = xr and h = hr after capture, and the 30 % shorter test kept.
+     - Not built yet. Pending row ``roadmap:step:setup_hold_rule``.
+   * - 3
+     - The single-node study leaves out the master inverter outputs xb and xbr, yet meets its 36-case
+       row.
+     - xb and xbr are named and carry Metal1 labels. The SEU bench is to strike 11 nodes (44 cases) and
+       to fail when a gate-driving net of the extracted cell is not in its strike list.
+     - Not built yet. Pending row ``roadmap:study:seu_single``.
+   * - 4
+     - No minimum clock pulse width is measured, though T2 and T3 need time to overpower the hold stage.
+     - The least CLK high and low widths are to be bisected at both corners with hb and hbr both
+       written, and given in Liberty and in the Verilog width checks.
+     - Not built yet. Pending row ``roadmap:step:min_pulse_width``.
