@@ -123,7 +123,11 @@ def read(path, cell=None):
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"CDL file {path} does not exist")
-    subckts = parse(path.read_text(), str(path))
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CdlError(f"CDL file {path} is not text") from None
+    subckts = parse(text, str(path))
     if cell is None:
         if len(subckts) != 1:
             raise CdlError(f"{path}: holds {len(subckts)} subcircuits, name one")

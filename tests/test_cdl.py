@@ -53,3 +53,10 @@ def test_kit_netlist_reads_whole():
     a22oi = cells["sg13g2_a22oi_1"]
     assert len(a22oi.devices) == 8
     assert cells["sg13g2_antennanp"].others
+
+
+def test_binary_file_is_named(tmp_path):
+    path = tmp_path / "binary.cdl"
+    path.write_bytes(b"\x00\xff\xfe garbage")
+    with pytest.raises(cdl.CdlError, match="binary.cdl"):
+        cdl.read(path)
