@@ -373,7 +373,7 @@ def test_binary_cdl(tmp_path):
     netlist = tmp_path / "lef_probe_binary.cdl"
     netlist.write_bytes(bytes(range(128, 256)))
     gds = draw(tmp_path / "lef_probe.gds")
-    with pytest.raises(lef.LefError, match="lef_probe_binary.cdl"):
+    with pytest.raises(cdl.CdlError, match="lef_probe_binary.cdl"):
         lef.write(gds, netlist, tmp_path / "out.lef")
 
 
