@@ -59,12 +59,12 @@ build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl ilex/writebench.p
 
 # sticks, layout, LEF
 sticks: $(foreach c,$(CELLS),build/sticks/$(c).json)
-build/sticks/%.json: build/cdl/%.cdl ilex/sticks.py build/names/report.txt
-	$(PY) -m ilex.sticks $< --out $@ --text build/sticks/$*.txt
+build/sticks/%.json: build/cdl/%.cdl build/cells/%.json ilex/sticks.py ilex/route.py build/kit/rules.json build/kit/frame.json build/names/report.txt
+	$(PY) -m ilex.sticks $< --rules build/kit/rules.json --frame build/kit/frame.json --cell-json build/cells/$*.json --out $@ --text build/sticks/$*.txt
 
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
 build/gds/ilex_dfsei_1.gds: build/bench/write/ilex_dfsei_1.txt
-build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json ilex/layout.py
+build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json ilex/layout.py ilex/route.py
 	$(PY) -m ilex.layout $< --rules build/kit/rules.json --frame build/kit/frame.json --out $@
 
 lef: $(foreach c,$(CELLS),build/lef/$(c).lef)

@@ -1,0 +1,203 @@
+"""Cell layout tests"""
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ilex import cdl, frame, layout, rules, sticks
+from ilex.layers import layer
+from ilex.route import Grid, read_frame, read_rules
+
+CASES = Path(__file__).parent / "cases" / "layout"
+CELLS = ["ilex_try_inv_1", "ilex_try_nand2_1", "ilex_try_latch_1"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Rules, frame, sticks and GDS of the test cells, made by the project's own steps."""
+    folder = tmp_path_factory.mktemp("layout")
+    print("writing rules.json and frame.json from the kit")
+    assert rules.main(["--out", str(folder / "rules.json")]) == 0
+    assert frame.main(["--out", str(folder / "frame.json"), "--report", str(folder / "frame.txt")]) == 0
+    labels = folder / "labels.json"
+    labels.write_text(json.dumps({"labels": ["m", "mb"]}))
+    for cell in CELLS:
+        print(f"drawing {cell}")
+        arguments = [str(CASES / f"{cell}.cdl"), "--out", str(folder / f"{cell}.json"),
+                     "--rules", str(folder / "rules.json"), "--frame", str(folder / "frame.json")]
+        if cell == "ilex_try_latch_1":
+            arguments += ["--cell-json", str(labels)]
+        assert sticks.main(arguments) == 0
+        assert layout.main([str(folder / f"{cell}.json"), "--rules", str(folder / "rules.json"),
+                            "--frame", str(folder / "frame.json"), "--out", str(folder / f"{cell}.gds")]) == 0
+    return folder
+
+
+def read(path):
+    gds = db.Layout()
+    gds.read(str(path))
+    return gds, gds.top_cell()
+
+
+def shapes(gds, cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(gds, name))).merged()
+
+
+def texts(gds, cell, name):
+    found = {}
+    for shape in cell.shapes(layer(gds, name)).each():
+        if shape.is_text():
+            found[shape.text_string] = shape.text_pos
+    return found
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_size_is_whole_sites(built, cell):
+    gds, top = read(built / f"{cell}.gds")
+    boundary = shapes(gds, top, "prBoundary").bbox()
+    frame_values = json.loads((built / "frame.json").read_text())
+    site = round(frame_values["site"] * 1000)
+    print(f"{cell}: {boundary.width()} nm by {boundary.height()} nm")
+    assert (boundary.left, boundary.bottom) == (0, 0)
+    assert boundary.height() == round(frame_values["height"] * 1000) == 3780
+    assert boundary.width() % site == 0
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_port_has_pin_and_label(built, cell):
+    gds, top = read(built / f"{cell}.gds")
+    ports = cdl.read(CASES / f"{cell}.cdl").ports
+    pins = shapes(gds, top, "Metal1.pin")
+    metal = shapes(gds, top, "Metal1")
+    labels = texts(gds, top, "Metal1.text")
+    for port in ports:
+        assert port in labels, f"{cell}: no label {port}"
+        point = labels[port]
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not (probe & pins).is_empty(), f"{cell}: label {port} is not on a pin shape"
+        assert not (probe & metal).is_empty(), f"{cell}: label {port} is not on Metal1"
+    assert (pins - metal).is_empty(), "pin shapes reach beyond Metal1"
+
+
+def test_inner_labels(built):
+    gds, top = read(built / "ilex_try_latch_1.gds")
+    labels = texts(gds, top, "Metal1.text")
+    pins = shapes(gds, top, "Metal1.pin")
+    for net in ("m", "mb"):
+        assert net in labels
+        point = labels[net]
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert (probe & pins).is_empty(), f"inner label {net} sits on a pin shape"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_only_frame_reaches_the_sides(built, cell):
+    gds, top = read(built / f"{cell}.gds")
+    width = shapes(gds, top, "prBoundary").bbox().width()
+    frame_values = read_frame(built / "frame.json")
+    rails = frame_values["rails"]
+    ties = frame_values["ties"]
+    allowed = {
+        "Metal1": [(rails[net][0], rails[net][1]) for net in rails],
+        "Activ": [tuple(ties[net]["activ"]) for net in ties],
+    }
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal2", "Via1"):
+        region = shapes(gds, top, name)
+        for side in (0, width):
+            strip = db.Region(db.Box(side - 1, -1000, side + 1, 5000))
+            touching = region.interacting(strip)
+            for polygon in touching.each():
+                box = (strip & db.Region(polygon)).bbox()
+                spans = allowed.get(name, [])
+                assert any(low <= box.bottom and box.top <= high for low, high in spans), \
+                    f"{cell}: {name} at {box} touches the side x={side}"
+    # wells and implants reach past both sides as the frame says
+    nwell = shapes(gds, top, "NWell").bbox()
+    assert nwell.left == -frame_values["nwell"]["x_reach"]
+    assert nwell.right == width + frame_values["nwell"]["x_reach"]
+
+
+def test_missing_inputs_stop_with_their_name(built, tmp_path, capsys):
+    sticks_file = built / "ilex_try_inv_1.json"
+    cases = [
+        ([str(tmp_path / "nosticks.json"), "--rules", str(built / "rules.json"), "--frame", str(built / "frame.json")],
+         "nosticks.json"),
+        ([str(sticks_file), "--rules", str(tmp_path / "norules.json"), "--frame", str(built / "frame.json")],
+         "norules.json"),
+        ([str(sticks_file), "--rules", str(built / "rules.json"), "--frame", str(tmp_path / "noframe.json")],
+         "noframe.json"),
+    ]
+    for arguments, name in cases:
+        out = tmp_path / "out.gds"
+        assert layout.main(arguments + ["--out", str(out)]) == 1
+        assert name in capsys.readouterr().err
+        assert not out.exists()
+
+
+def test_rule_the_table_lacks_stops(built, tmp_path, capsys):
+    document = json.loads((built / "rules.json").read_text())
+    del document["rules"]["M1_b"]
+    broken = tmp_path / "rules.json"
+    broken.write_text(json.dumps(document))
+    code = layout.main([str(built / "ilex_try_inv_1.json"), "--rules", str(broken),
+                        "--frame", str(built / "frame.json"), "--out", str(tmp_path / "out.gds")])
+    assert code == 1
+    assert "M1_b" in capsys.readouterr().err
+
+
+def test_garbled_frame_stops(built, tmp_path, capsys):
+    broken = tmp_path / "frame.json"
+    broken.write_text('{"height": 3.78, "site": 0.48}')
+    code = layout.main([str(built / "ilex_try_inv_1.json"), "--rules", str(built / "rules.json"),
+                        "--frame", str(broken), "--out", str(tmp_path / "out.gds")])
+    assert code == 1
+    assert "frame.json" in capsys.readouterr().err
+
+
+def test_other_grid_stops(built, tmp_path, capsys):
+    # sticks planned on one frame cannot be drawn on another
+    values = json.loads((built / "frame.json").read_text())
+    values["rails"]["VSS"] = [-0.25, 0.25]
+    moved = tmp_path / "frame.json"
+    moved.write_text(json.dumps(values))
+    code = layout.main([str(built / "ilex_try_inv_1.json"), "--rules", str(built / "rules.json"),
+                        "--frame", str(moved), "--out", str(tmp_path / "out.gds")])
+    assert code == 1
+    assert "another grid" in capsys.readouterr().err
+
+
+def test_same_input_same_gds(built, tmp_path):
+    out = tmp_path / "again.gds"
+    assert layout.main([str(built / "ilex_try_nand2_1.json"), "--rules", str(built / "rules.json"),
+                        "--frame", str(built / "frame.json"), "--out", str(out)]) == 0
+    first, top_first = read(built / "ilex_try_nand2_1.gds")
+    second, top_second = read(out)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin"):
+        assert (shapes(first, top_first, name) ^ shapes(second, top_second, name)).is_empty()
+
+
+def test_garbled_sticks_stop(built, tmp_path, capsys):
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"cell": "ilex_try_inv_1", "ports": [')
+    code = layout.main([str(broken), "--rules", str(built / "rules.json"), "--frame", str(built / "frame.json"),
+                        "--out", str(tmp_path / "out.gds")])
+    assert code == 1
+    assert "broken.json" in capsys.readouterr().err
+
+
+def test_least_area_is_checked():
+    # 0.09 um2 is the least Metal1 area: a piece of 300 nm by 300 nm passes, one 1 nm shorter fails
+    least = 90000
+    layout.check_area({"A": layout.region([(0, 0, 300, 300)])}, least, "Metal1")
+    with pytest.raises(layout.LayoutError, match="Metal1 of A"):
+        layout.check_area({"A": layout.region([(0, 0, 300, 299)])}, least, "Metal1")
+
+
+def test_touching_nets_stop():
+    apart = {"A": layout.region([(0, 0, 100, 100)]), "B": layout.region([(101, 0, 200, 100)])}
+    layout.check_apart(apart, "Metal1")
+    for first, second in (("A", "B"), ("B", "A")):
+        touching = {first: layout.region([(0, 0, 100, 100)]), second: layout.region([(100, 0, 200, 100)])}
+        with pytest.raises(layout.LayoutError, match="touch"):
+            layout.check_apart(touching, "Metal1")

@@ -1,0 +1,134 @@
+"""Stick planner tests"""
+import json
+from pathlib import Path
+
+import pytest
+
+from ilex import cdl, frame, rules, sticks
+from ilex.route import NMOS, PMOS, Grid, InputError, read_frame, read_rules
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def kit_files(tmp_path_factory):
+    """rules.json and frame.json made by the project's own steps from the kit."""
+    folder = tmp_path_factory.mktemp("kit")
+    print("writing rules.json and frame.json from the kit")
+    assert rules.main(["--out", str(folder / "rules.json")]) == 0
+    assert frame.main(["--out", str(folder / "frame.json"), "--report", str(folder / "frame.txt")]) == 0
+    return folder / "rules.json", folder / "frame.json"
+
+
+@pytest.fixture(scope="module")
+def grid(kit_files):
+    return Grid(read_rules(kit_files[0]), read_frame(kit_files[1]))
+
+
+def plan(grid, name, folder="sticks"):
+    print(f"planning {name}")
+    return sticks.build(cdl.read(CASES / folder / f"{name}.cdl"), grid)
+
+
+def test_no_common_path_needs_one_gap(grid):
+    # Three inverters: each row is a star of three devices on its supply, with four odd nodes, so it
+    # needs two trails. Two inverters share the supply between them; the third is cut off in both rows
+    # at the same column boundary: one gap, one break per row.
+    result = plan(grid, "ilex_try_inv3_1")
+    assert result["trail_bounds"] == {PMOS: 2, NMOS: 2}
+    assert result["breaks"]["gaps"] == 1
+    assert result["breaks"][PMOS] == 1
+    assert result["breaks"][NMOS] == 1
+    assert sum(1 for column in result["columns"] if column["gap_before"]) == 1
+
+
+@pytest.mark.parametrize("name, folder", [("ilex_try_nand2_1", "layout"), ("ilex_try_aoi22_1", "sticks")])
+def test_common_path_has_no_gap(grid, name, folder):
+    result = plan(grid, name, folder)
+    assert result["breaks"]["gaps"] == 0
+    assert result["breaks"][PMOS] == 0
+    assert result["breaks"][NMOS] == 0
+
+
+def test_transmission_gate_column_is_split(grid):
+    result = plan(grid, "ilex_try_latch_1", "layout")
+    split = [column for column in result["columns"]
+             if column[PMOS] and column[NMOS] and column[PMOS]["gate"] != column[NMOS]["gate"]]
+    assert {(column[PMOS]["gate"], column[NMOS]["gate"]) for column in split} == {("gb", "GATE"), ("GATE", "gb")}
+    for column in split:
+        lane_x = grid.lane_x(column["lane"], result["grid"]["offset"])
+        rects = sorted(rect for net, rect in result["plan"]["gates"] if rect[0] < lane_x < rect[2])
+        assert len(rects) == 2, "a split column has two gate rectangles"
+        (low, high) = rects
+        assert high[1] - low[3] >= grid.rules["Gat_b"], "the two gates keep the poly space apart"
+
+
+def test_fingers_become_adjacent_columns(grid):
+    result = plan(grid, "ilex_try_buf_3f")
+    for device in ("MN1", "MP1"):
+        row = NMOS if device.startswith("MN") else PMOS
+        lanes = [column["lane"] for column in result["columns"]
+                 if column[row] and column[row]["device"].split(".")[0] == device]
+        assert len(lanes) == 3
+        assert lanes == list(range(lanes[0], lanes[0] + 6, 2)), f"{device} fingers are not adjacent: {lanes}"
+        widths = {column[row]["width"] for column in result["columns"]
+                  if column[row] and column[row]["device"].split(".")[0] == device}
+        assert widths == {500 if row == NMOS else 750}
+
+
+def test_wide_device_is_folded(grid):
+    # 1.48 um of NMOS is wider than the row, so it folds into two fingers of 0.74 um
+    result = plan(grid, "ilex_try_aoi22_2", "layout")
+    fingers = [column[NMOS] for column in result["columns"] if column[NMOS]]
+    assert len(fingers) == 8
+    assert {finger["width"] for finger in fingers} == {740}
+
+
+def test_order_is_deterministic(grid):
+    first = plan(grid, "ilex_try_aoi22_2", "layout")
+    second = plan(grid, "ilex_try_aoi22_2", "layout")
+    assert json.dumps(first, sort_keys=True) == json.dumps(second, sort_keys=True)
+
+
+def test_garbled_cdl_stops(kit_files, tmp_path, capsys):
+    source = CASES / "sticks" / "ilex_try_garbled.cdl"
+    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
+    assert code == 1
+    assert "ilex_try_garbled.cdl" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_missing_inputs_are_named(kit_files, tmp_path, capsys):
+    source = CASES / "layout" / "ilex_try_inv_1.cdl"
+    for flag, missing in (("--rules", tmp_path / "none.json"), ("--frame", tmp_path / "gone.json")):
+        arguments = {"--rules": str(kit_files[0]), "--frame": str(kit_files[1])}
+        arguments[flag] = str(missing)
+        code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
+                            *[word for pair in arguments.items() for word in pair]])
+        assert code == 1
+        assert str(missing) in capsys.readouterr().err
+
+
+def test_rule_the_table_lacks_stops(kit_files, tmp_path):
+    document = json.loads(kit_files[0].read_text())
+    del document["rules"]["Cnt_e"]
+    broken = tmp_path / "rules.json"
+    broken.write_text(json.dumps(document))
+    with pytest.raises(InputError, match="Cnt_e"):
+        read_rules(broken)
+
+
+@pytest.mark.parametrize("name, folder, gaps", [("ilex_try_inv3_1", "sticks", 1), ("ilex_try_nand2_1", "layout", 0)])
+def test_device_order_does_not_change_the_gaps(grid, tmp_path, name, folder, gaps):
+    # the same devices listed backwards give the same number of gaps
+    lines = (CASES / folder / f"{name}.cdl").read_text().splitlines()
+    devices = [line for line in lines if line.startswith("M")]
+    others = [line for line in lines if not line.startswith("M")]
+    ends = others.index(".ENDS")
+    reversed_text = "\n".join(others[:ends] + devices[::-1] + others[ends:]) + "\n"
+    (tmp_path / f"{name}.cdl").write_text(reversed_text)
+    forward = sticks.build(cdl.read(CASES / folder / f"{name}.cdl"), grid)
+    backward = sticks.build(cdl.read(tmp_path / f"{name}.cdl"), grid)
+    print(f"{name}: {forward['breaks']['gaps']} gaps forward, {backward['breaks']['gaps']} backward")
+    assert forward["breaks"]["gaps"] == backward["breaks"]["gaps"] == gaps
