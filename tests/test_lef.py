@@ -32,7 +32,7 @@ WIRES = [
     ("Metal2", (150, 2550, 1420, 2830)),
 ]
 
-# areas of lef_probe by hand: poly 0.13 wide over 0.74 and 1.12 of Activ, drains 0.42 long
+# areas of lef_probe worked out from the drawn sizes: poly 0.13 wide over 0.74 and 1.12 of Activ, drains 0.42 long
 PROBE_GATE_AREA = 0.13 * (0.74 + 1.12)
 PROBE_DIFF_AREA = 0.42 * (0.74 + 1.12)
 
@@ -214,7 +214,7 @@ def test_kit_inverter_figures(kit_layout, tmp_path):
 # drawn probe
 
 def test_probe_areas_and_pins(tmp_path):
-    print("lef_probe: antenna areas by hand, pin shapes and obstructions")
+    print("lef_probe: antenna areas against the drawn sizes, pin shapes and obstructions")
     text, cell = probe_lef(tmp_path)
     assert cell["size"] == (1.44, 3.78)
     assert cell["order"] == ["Y", "A", "VDD", "VSS"]

@@ -11,7 +11,7 @@ and a datasheet. No kit cell is copied.
 
 | Cell | Function | State |
 |---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | drawn, 61 sites, DRC, LVS, LEF and abutment clean, no Liberty yet |
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | drawn (61 sites from `make layout`), DRC, LVS, LEF and abutment clean in `signoff run`, no Liberty yet |
 | ilex_aoi22_2, ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2) | planned |
 | ilex_oai22_1, ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)) | planned |
 | ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | planned |
