@@ -158,3 +158,38 @@ def test_deck_without_printed_values_fails(tmp_path):
     deck.write_text("* quiet bench\n.end\n")
     with pytest.raises(BenchError, match="quiet.sp: prints no name = value lines"):
         writebench.run_deck(deck, CASES / "ilex_dfsei_1_no_t2.cdl", tmp_path / "quiet.txt")
+
+
+def crossing(times, values, level, rising, after):
+    # first crossing of LEVEL in the given sense after AFTER, by linear interpolation
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def test_delays_agree_with_the_waveform(exported, tmp_path):
+    # a second calculation of the clock-to-Q figures, from the written waveform and not from .meas
+    print("writing waveforms at typ_1p20V_25C, 18p6ps")
+    passed, errors, lines = writebench.run(exported, tmp_path / "report.txt", ["typ_1p20V_25C"], ["18p6ps"],
+                                           reference=None, waves=True)
+    assert passed and not errors
+    rows = [[float(word) for word in line.split()]
+            for line in (tmp_path / "typ_1p20V_25C_18p6ps" / "waves.txt").read_text().splitlines() if line.strip()]
+    # wrdata gives a time column before every vector
+    times = [row[0] for row in rows]
+    clock = [row[2 * writebench.WAVES.index("clk") + 1] for row in rows]
+    q = [row[2 * writebench.WAVES.index("q") + 1] for row in rows]
+    half = VDD / 2
+    values = writebench.parse((tmp_path / "typ_1p20V_25C_18p6ps" / "ngspice.out").read_text(), "", "run")
+
+    first_edge = crossing(times, clock, half, True, 0)
+    second_edge = crossing(times, clock, half, True, first_edge + 1e-10)
+    write_one = crossing(times, q, half, True, first_edge) - first_edge
+    write_zero = crossing(times, q, half, False, second_edge) - second_edge
+    print(f"d_w1 {values['d_w1']:.4g} against {write_one:.4g}, d_w0 {values['d_w0']:.4g} against {write_zero:.4g}")
+    assert values["d_w1"] == pytest.approx(write_one, abs=2e-12)
+    assert values["d_w0"] == pytest.approx(write_zero, abs=2e-12)
