@@ -1,25 +1,25 @@
 """Cell layout tests"""
 import json
+import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from ilex import cdl, frame, layout, rules, sticks
+from ilex import cdl, layout, sticks
 from ilex.layers import layer
-from ilex.route import Grid, read_frame, read_rules
+from ilex.route import read_frame
 
 CASES = Path(__file__).parent / "cases" / "layout"
 CELLS = ["ilex_try_inv_1", "ilex_try_nand2_1", "ilex_try_latch_1"]
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(tmp_path_factory, kit_files):
     """Rules, frame, sticks and GDS of the test cells, made by the project's own steps."""
     folder = tmp_path_factory.mktemp("layout")
-    print("writing rules.json and frame.json from the kit")
-    assert rules.main(["--out", str(folder / "rules.json")]) == 0
-    assert frame.main(["--out", str(folder / "frame.json"), "--report", str(folder / "frame.txt")]) == 0
+    for path in kit_files:
+        shutil.copy(path, folder / path.name)
     labels = folder / "labels.json"
     labels.write_text(json.dumps({"labels": ["m", "mb"]}))
     for cell in CELLS:

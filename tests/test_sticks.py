@@ -4,20 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from ilex import cdl, frame, rules, sticks
+from ilex import cdl, sticks
 from ilex.route import NMOS, PMOS, Grid, InputError, read_frame, read_rules
 
 CASES = Path(__file__).parent / "cases"
-
-
-@pytest.fixture(scope="module")
-def kit_files(tmp_path_factory):
-    """rules.json and frame.json made by the project's own steps from the kit."""
-    folder = tmp_path_factory.mktemp("kit")
-    print("writing rules.json and frame.json from the kit")
-    assert rules.main(["--out", str(folder / "rules.json")]) == 0
-    assert frame.main(["--out", str(folder / "frame.json"), "--report", str(folder / "frame.txt")]) == 0
-    return folder / "rules.json", folder / "frame.json"
 
 
 @pytest.fixture(scope="module")
