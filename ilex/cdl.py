@@ -32,6 +32,7 @@ class Subckt:
     ports: list
     devices: list = field(default_factory=list)
     others: list = field(default_factory=list)
+    pininfo: dict = field(default_factory=dict)
 
     def nets(self):
         found = set(self.ports)
@@ -58,7 +59,7 @@ def parse(text, source="<text>"):
         line = raw.strip()
         if line.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        elif line and not line.startswith("*"):
+        elif line and (not line.startswith("*") or line.upper().startswith("*.PININFO")):
             lines.append((number, line))
 
     subckts = {}
@@ -73,6 +74,10 @@ def parse(text, source="<text>"):
             if len(words) < 2:
                 raise CdlError(f"{where}: .SUBCKT without a name")
             current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+        elif head == "*.pininfo":
+            if current is None:
+                raise CdlError(f"{where}: *.PININFO outside a .SUBCKT")
+            current.pininfo.update(pin_directions(words[1:], current, where))
         elif head == ".ends":
             if current is None:
                 raise CdlError(f"{where}: .ENDS without .SUBCKT")
@@ -96,6 +101,20 @@ def parse(text, source="<text>"):
     if not subckts:
         raise CdlError(f"{source}: no .SUBCKT found")
     return subckts
+
+
+def pin_directions(words, subckt, where):
+    """Port letters (I, O or B) of a *.PININFO line."""
+    found = {}
+    for word in words:
+        match = re.fullmatch(r"([^:\s]+):([IOB])", word, re.IGNORECASE)
+        if not match:
+            raise CdlError(f"{where}: cannot read the pin information {word!r}")
+        name, letter = match.groups()
+        if name not in subckt.ports:
+            raise CdlError(f"{where}: pin information for {name}, which is no port of {subckt.name}")
+        found[name] = letter.upper()
+    return found
 
 
 def device(words, where):

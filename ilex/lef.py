@@ -1,6 +1,5 @@
 """LEF abstracts of generated cells"""
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,39 +43,13 @@ class Macro:
 # CDL pin directions
 
 def pin_directions(path, subckt):
-    """Directions of SUBCKT's ports from the *.PININFO lines under its .SUBCKT line."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    start = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == subckt.name:
-            start = number
-            break
-    if start is None:
-        raise LefError(f"{path}: no .SUBCKT {subckt.name}")
-
-    directions = {}
-    for number in range(start + 1, len(lines)):
-        line = lines[number].strip()
-        if line.lower().startswith(".ends"):
-            break
-        if not line.upper().startswith("*.PININFO"):
-            continue
-        for word in line.split()[1:]:
-            match = re.fullmatch(r"([^:\s]+):([A-Za-z])", word)
-            if not match or match.group(2).upper() not in DIRECTIONS:
-                raise LefError(f"{path}:{number + 1}: cannot read the pin information {word!r}")
-            name, letter = match.groups()
-            if name not in subckt.ports:
-                raise LefError(f"{path}:{number + 1}: pin information for {name}, which is no port of {subckt.name}")
-            directions[name] = DIRECTIONS[letter.upper()]
-    if not directions:
+    """LEF directions of SUBCKT's ports from its *.PININFO line."""
+    if not subckt.pininfo:
         raise LefError(f"{path}: .SUBCKT {subckt.name} has no *.PININFO line")
-    missing = [port for port in subckt.ports if port not in directions]
+    missing = [port for port in subckt.ports if port not in subckt.pininfo]
     if missing:
         raise LefError(f"{path}: *.PININFO of {subckt.name} lacks {' '.join(missing)}")
-    return directions
+    return {port: DIRECTIONS[letter] for port, letter in subckt.pininfo.items()}
 
 
 def pin_use(name):
@@ -267,11 +240,8 @@ def macro(gds, cdl_path):
     gds, cdl_path = Path(gds), Path(cdl_path)
     layout, top = read_layout(gds)
     box = boundary(layout, top, gds)
-    try:
-        subckt = cdl.read(cdl_path, top.name)
-        directions = pin_directions(cdl_path, subckt)
-    except (UnicodeDecodeError, OSError) as error:
-        raise LefError(f"CDL file {cdl_path} cannot be read: {error}") from None
+    subckt = cdl.read(cdl_path, top.name)
+    directions = pin_directions(cdl_path, subckt)
 
     metal = {"Metal1": flat(layout, top, "Metal1").merged(), "Metal2": flat(layout, top, "Metal2").merged()}
     via1 = flat(layout, top, "Via1").merged()

@@ -60,3 +60,18 @@ def test_binary_file_is_named(tmp_path):
     path.write_bytes(b"\x00\xff\xfe garbage")
     with pytest.raises(cdl.CdlError, match="binary.cdl"):
         cdl.read(path)
+
+
+def test_pininfo_is_read():
+    cell = cdl.read(CASES / "inv.cdl")
+    assert cell.pininfo == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+
+
+def test_bad_pininfo_is_named(tmp_path):
+    path = tmp_path / "pins.cdl"
+    path.write_text(".SUBCKT a Y A VDD VSS\n*.PININFO A:X Y:O\n.ENDS\n")
+    with pytest.raises(cdl.CdlError, match="pins.cdl:2.*A:X"):
+        cdl.read(path)
+    path.write_text(".SUBCKT a Y A VDD VSS\n*.PININFO B:I\n.ENDS\n")
+    with pytest.raises(cdl.CdlError, match="B, which is no port"):
+        cdl.read(path)

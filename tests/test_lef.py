@@ -389,4 +389,4 @@ def test_cdl_without_pininfo(tmp_path):
 
 def test_cdl_with_bad_direction(tmp_path):
     print("CDL with an unknown pin direction")
-    expect_error(tmp_path, "lef_probe_bad_pininfo.cdl.*A:X", cdl_name="lef_probe_bad_pininfo.cdl")
+    expect_error(tmp_path, "lef_probe_bad_pininfo.cdl.*A:X", cdl_name="lef_probe_bad_pininfo.cdl", error=cdl.CdlError)
