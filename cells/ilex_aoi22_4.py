@@ -1,0 +1,9 @@
+"""AND-OR-invert 2-2, drive 4"""
+from ilex.gates import and_or_invert
+
+description = {
+    "kind": "combinational",
+    "function": {"Y": "!(A1&A2 | B1&B2)"},
+}
+
+ilex_aoi22_4 = and_or_invert("ilex_aoi22_4", [["A1", "A2"], ["B1", "B2"]], fingers=4)
