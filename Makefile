@@ -9,13 +9,15 @@ PY := $(VENV)/bin/python
 PY_HDL := $(VENV_HDL)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-CELLS := ilex_dfsei_1
+GATES := ilex_aoi22_2 ilex_aoi22_4 ilex_oai22_1 ilex_oai22_2 ilex_aoi222_1 ilex_nor4_4
+CELLS := ilex_dfsei_1 $(GATES)
 BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
+JOBS ?= $(shell nproc)
 
-.PHONY: setup library netlist writebench frame rules names sticks layout lef extract views test check signoff clean
+.PHONY: setup library netlist verilog equivalence writebench frame rules names sticks layout lef extract views test check signoff clean
 .DELETE_ON_ERROR:
 
-library: setup frame rules names writebench lef extract
+library: setup frame rules names verilog equivalence writebench lef extract
 
 # venvs
 setup: $(VENV)/.done $(VENV_HDL)/.done
@@ -35,7 +37,7 @@ $(VENV_HDL)/.done: requirements-hdl21.txt
 # netlist
 netlist: $(foreach c,$(CELLS),build/cdl/$(c).cdl)
 
-build/cdl/%.cdl build/cells/%.json: cells/%.py ilex/export.py $(VENV_HDL)/.done
+build/cdl/%.cdl build/cells/%.json: cells/%.py ilex/export.py ilex/devices.py ilex/gates.py $(VENV_HDL)/.done
 	$(PY_HDL) -m ilex.export $* --cdl build/cdl/$*.cdl --json build/cells/$*.json
 
 # kit frame and rules
@@ -51,6 +53,16 @@ build/kit/rules.json: ilex/rules.py $(VENV)/.done
 names: build/names/report.txt
 build/names/report.txt: ilex/names.py ilex/boolean.py $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
 	$(PY) -m ilex.names --out $@ $(foreach c,$(CELLS),build/cells/$(c).json)
+
+# Verilog models from the declared functions
+verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)
+build/verilog/%.v: build/cells/%.json ilex/verilog.py ilex/names.py ilex/boolean.py $(VENV)/.done
+	$(PY) -m ilex.verilog $< --out-dir build/verilog
+
+# switch-level equivalence of the combinational cells
+equivalence: build/equivalence/report.txt
+build/equivalence/report.txt: ilex/equivalence.py ilex/verilog.py ilex/cdl.py $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/verilog/$(c).v) $(VENV)/.done
+	$(PY) -m ilex.equivalence $(GATES) --cdl-dir build/cdl --cells-dir build/cells --verilog-dir build/verilog --out $@
 
 # write bench of the flip-flop, which gates its layout
 writebench: build/bench/write/ilex_dfsei_1.txt
@@ -77,10 +89,11 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/ilex.toml
 	signoff extract signoff/ilex.toml $*
 
 # committed views
-views: $(BUILT_VIEWS)
-	mkdir -p views/cdl views/lef
+views: $(BUILT_VIEWS) $(foreach c,$(CELLS),build/verilog/$(c).v)
+	mkdir -p views/cdl views/lef views/verilog
 	cp build/cdl/*.cdl views/cdl/
 	cp build/lef/*.lef views/lef/
+	cp build/verilog/*.v views/verilog/
 
 # tests and sign-off
 test: $(VENV)/.done
@@ -91,9 +104,10 @@ signoff: library
 
 # each stage timed, for CI and for you
 check: setup
-	scripts/stage netlists $(MAKE) --no-print-directory netlist names
+	scripts/stage netlists $(MAKE) --no-print-directory -j$(JOBS) netlist names verilog
+	scripts/stage equivalence $(MAKE) --no-print-directory equivalence
 	scripts/stage write-bench $(MAKE) --no-print-directory writebench
-	scripts/stage layout $(MAKE) --no-print-directory frame rules sticks layout lef
+	scripts/stage layout $(MAKE) --no-print-directory -j$(JOBS) frame rules sticks layout lef
 	scripts/stage extraction $(MAKE) --no-print-directory extract
 	scripts/stage unit-tests $(MAKE) --no-print-directory test
 	scripts/stage sign-off signoff run signoff/ilex.toml

@@ -25,7 +25,8 @@ First review
        driven while CLK is high. The deviation from the paper's 24 transistors is recorded with the
        final count.
      - The write bench (``make writebench``) at both corners and both clock slews, which gates the
-       layout. Sign-off logic and arcs at both corners are pending rows ``ilex:logic`` and ``ilex:arcs``.
+       layout. Sign-off check logic passes on the extracted cell against its Verilog model at both
+       corners. Check arcs is the pending row ``ilex:arcs``.
    * - 2
      - The CI budget did not close with one deck per characterisation run.
      - high
@@ -44,8 +45,10 @@ First review
      - high
      - The hr to h short is a Metal1 bridge in the layout, and the probed inner nets carry Metal1 labels
        (h, hr, hb, hbr, x, xr, xb, xbr, clkb_a, clkb_b). A fault's build remakes only its cell's CDL or GDS.
-     - The labels are checked by the layout tests. The faults themselves are pending rows
-       ``roadmap:fault:short_hr_to_h`` and ``roadmap:fault:aoi22_swap_a1_b1``.
+     - The labels are checked by the layout tests. Sign-off check faults plants the A1 and B1 swap in
+       ilex_aoi22_2 twice: the remade CDL fails the equivalence step with the swapped pins named, and
+       the remade CDL and GDS fail check logic. The short is the pending row
+       ``roadmap:fault:short_hr_to_h``.
    * - 5
      - Yosys cannot read the kit's Verilog, so the name check could not run.
      - high
@@ -128,3 +131,59 @@ checked against the plan as it stood, and each of them held.
      - The least CLK high and low widths are to be bisected at both corners with hb and hbr both
        written, and given in Liberty and in the Verilog width checks.
      - Not built yet. Pending row ``roadmap:step:min_pulse_width``.
+
+Review of the changes after the first cell
+------------------------------------------
+
+The plan was changed after ilex_dfsei_1 landed (gate spacing from the rules with area bounds in the
+locked limits, the flip-flop as built with 46 transistors, the setup, hold and pulse-width rules, and a
+clock-to-Q row against sg13g2_dfrbp_1). One reviewer read the requirements, the plan and the next units of
+work, and worked cases through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 12
+     - CI could not end within 60 minutes on 2 cores, because the SEU cases with bisection, the pair
+       study and the edge window add thousands of transients.
+     - high
+     - The 2-core budget is 58 minutes. The pair study and the edge window run in ``make study``,
+       outside CI. One current grid serves both sweeps, bisection runs only where a case flips, and
+       worker pools take their size from the core count.
+     - The stage times that ``.ci/run`` prints. The studies are pending rows ``roadmap:study:*``.
+   * - 13
+     - The synthesis proof would measure a flip-flop swap, because dfflibmap prefers ilex_dfsei_1 with
+       fewer pins, and its read test would pass when ABC never saw the own cells.
+     - high
+     - dfflibmap gets the kit's Liberty in both runs and the own Liberty goes to ``abc`` only. A third
+       mapping reports the register swap apart. The read test checks ABC's library cell count and a
+       design that needs an own gate.
+     - Not built yet. Pending row ``roadmap:step:synthesis_proof``.
+   * - 14
+     - The edge window ended at the hold time, yet the hold stage is still being written for about
+       500 ps after the edge, and a strike on clkb_a there can return all four hold nodes to the old
+       value.
+     - high
+     - The window ends at the later of the hold time and the moment hb and hbr have both settled,
+       measured for each corner and clock slew, and that case is named.
+     - Not built yet. Pending row ``roadmap:study:edge_window``.
+   * - 15
+     - Four locked area bounds failed at exactly their stated number of sites, because a goal compares
+       the unrounded area.
+     - medium
+     - Each bound is rounded up to the next 0.01 um2 above its whole number of sites.
+     - ``signoff validate`` of the lock and sign-off check goals on every CI run. Six cells miss their
+       bound today, each under a pending row ``ilex:goals:CELL.area_um2``.
+   * - 16
+     - One cell added later that fails characterisation would remove Liberty for every cell and stop CI
+       before sign-off.
+     - medium
+     - Cells are characterised one by one, the library is assembled from those that finished, a failed
+       cell is listed in build/lib/failed.txt, and sign-off then fails its items.
+     - Not built yet. Pending row ``roadmap:step:characterisation``.

@@ -1,0 +1,12 @@
+* ilex.export from cells/ilex_aoi22_4.py
+.SUBCKT ilex_aoi22_4 Y A1 A2 B1 B2 VDD VSS
+*.PININFO A1:I A2:I B1:I B2:I Y:O VDD:B VSS:B
+MN0 Y A1 n0_0 VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+MN1 n0_0 A2 VSS VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+MN2 Y B1 n1_0 VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+MN3 n1_0 B2 VSS VSS sg13_lv_nmos m=1 w=2.96u l=130.00n ng=4
+MP0 p0 A1 VDD VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4
+MP1 p0 A2 VDD VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4
+MP2 Y B1 p0 VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4
+MP3 Y B2 p0 VDD sg13_lv_pmos m=1 w=4.48u l=130.00n ng=4
+.ENDS

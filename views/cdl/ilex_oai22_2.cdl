@@ -1,0 +1,12 @@
+* ilex.export from cells/ilex_oai22_2.py
+.SUBCKT ilex_oai22_2 Y A1 A2 B1 B2 VDD VSS
+*.PININFO A1:I A2:I B1:I B2:I Y:O VDD:B VSS:B
+MP0 Y A1 p0_0 VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP1 p0_0 A2 VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP2 Y B1 p1_0 VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MP3 p1_0 B2 VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MN0 n0 A1 VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN1 n0 A2 VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN2 Y B1 n0 VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MN3 Y B2 n0 VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+.ENDS

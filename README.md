@@ -9,13 +9,19 @@ and a datasheet. No kit cell is copied.
 
 ## Cells
 
-| Cell | Function | State |
-|---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | drawn (61 sites from `make layout`), DRC, LVS, LEF and abutment clean in `signoff run`, no Liberty yet |
-| ilex_aoi22_2, ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2) | planned |
-| ilex_oai22_1, ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)) | planned |
-| ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2) | planned |
-| ilex_nor4_4 | Y = !(A\|B\|C\|D) | planned |
+| Cell | Function | Width (sites) | State |
+|---|---|---|---|
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 60 | drawn, no Liberty yet |
+| ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 17 | drawn, no Liberty yet |
+| ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 28 | drawn, no Liberty yet |
+| ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 9 | drawn, no Liberty yet |
+| ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)), drive 2 | 17 | drawn, no Liberty yet |
+| ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2), drive 1 | 11 | drawn, no Liberty yet |
+| ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 20 | drawn, no Liberty yet |
+
+Every drawn cell passes the kit's DRC, LVS, extraction, the LEF check, abutment with the kit's cells and
+with each other, originality and the logic check against its Verilog model in `signoff run`. The widths
+come from `make layout` and are compared with the kit's cells in doc/cells.md.
 
 The list of what is not met yet is signoff/pending. It names every failing sign-off item and, under
 `roadmap:` keys, every planned cell, study and planted fault that is not built.
@@ -26,14 +32,14 @@ You need the tools of this machine on PATH (ngspice 45, Icarus Verilog, KLayout,
 OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`. Two commands cover everything:
 
 ```
-make library    # venvs, kit frame and rules, netlists, name check, write bench, sticks, layout, LEF, extraction
+make library    # venvs, kit frame and rules, netlists, name check, Verilog, equivalence, write bench, sticks, layout, LEF, extraction
 make check      # the same stages, then the unit tests and the sign-off, each stage timed
 ```
 
 `make library` creates two venvs. `.venv` holds the flow's own packages (klayout, networkx,
 liberty-parser, pytest). `.venv-hdl21` holds Hdl21 and ihp-hdl21, which pin their own pydantic. Every
 step writes under `build/`, so you can rerun one step alone (`make layout`, `make lef`). When you mean to
-commit new views, `make views` copies the built CDL and LEF into `views/`. The sign-off compares the
+commit new views, `make views` copies the built CDL, LEF and Verilog into `views/`. The sign-off compares the
 committed views with freshly built ones, so a stale view fails.
 
 ## Sign-off
@@ -53,6 +59,6 @@ specification's part of the configuration and is locked, so never edit it.
 | ilex/ | the Python package of the flow |
 | benches/ | SPICE benches |
 | signoff/ | sign-off configuration and the pending list |
-| views/ | committed CDL and LEF, copied from build/ by `make views` |
-| doc/ | design review table and notes |
+| views/ | committed CDL, LEF and Verilog, copied from build/ by `make views` |
+| doc/ | cell widths, the nor4_4 form study, hardening notes and the design review table |
 | tests/ | unit tests, own cases in tests/cases, files from elsewhere in tests/fixtures, planted faults in tests/faults |
