@@ -12,7 +12,10 @@ GENERATOR = "ilex.equivalence"
 SUPPLIES = {"VDD": "1", "VSS": "0"}
 MAX_INPUTS = 8
 LISTED_ORDERS = 4
-TESTBENCH = "ilex_equivalence_tb"
+# top module and instance of the name check's testbench
+TESTBENCH = "names_tb"
+INSTANCE = "cell0"
+SCOPE = re.compile(r'^S_0x[0-9a-f]+ \.scope module, "(\w+)" "(\w+)"')
 SHOWN = {"Z": "Z (floating)", "X": "X"}
 
 
@@ -181,71 +184,13 @@ def switch_tables(network, rounds=None):
 
 
 # Verilog model
-SCOPE = re.compile(r'^S_0x[0-9a-f]+ \.scope module, "(\w+)" "(\w+)"')
-ROW = re.compile(r"^ROW (\d+) ([01]+|-) ([01xz]+)$")
-END = re.compile(r"^END (\d+)$")
-
-
-def testbench(cell):
-    width, count = len(cell.inputs), len(cell.outputs)
-    connections = [f".{pin}(response[{bit}])" for bit, pin in enumerate(cell.outputs)]
-    connections += [f".{pin}(stimulus[{bit}])" for bit, pin in enumerate(cell.inputs)]
-    outputs = ", ".join(f"response[{bit}]" for bit in range(count))
-    lines = [
-        f"// {GENERATOR} testbench of {cell.name}",
-        "`timescale 1ns/10ps",
-        f"module {TESTBENCH};",
-        "  integer i;",
-        f"  wire [{count - 1}:0] response;",
-    ]
-    if width:
-        inputs = ", ".join(f"stimulus[{bit}]" for bit in range(width))
-        lines += [
-            f"  reg [{width - 1}:0] stimulus;",
-            f"  {cell.name} dut ({', '.join(connections)});",
-            "  initial begin",
-            f"    for (i = 0; i < {1 << width}; i = i + 1) begin",
-            "      stimulus = i;",
-            f'      #1 $display("ROW %0d {"%b" * width} {"%b" * count}", i, {inputs}, {outputs});',
-            "    end",
-        ]
-    else:
-        # show a cell without inputs (a tie cell) as one row with an empty vector
-        lines += [
-            f"  {cell.name} dut ({', '.join(connections)});",
-            "  initial begin",
-            f'    #1 $display("ROW 0 - {"%b" * count}", {outputs});',
-        ]
-    lines += [f'    $display("END %0d", {1 << width});', "  end", "endmodule"]
-    return "\n".join(lines) + "\n"
-
-
 def parse_simulation(text, cell, log):
-    """Output levels for every vector, refusing any line that is not the next row or the end line."""
-    width, count = len(cell.inputs), len(cell.outputs)
-    rows = []
-    ended = None
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{log} line {number}"
-        if ended is not None:
-            raise EquivalenceError(f"{where}: output after the end line: {line!r}")
-        match = END.match(line)
-        if match:
-            ended = int(match.group(1))
-            continue
-        match = ROW.match(line)
-        if not match:
-            raise EquivalenceError(f"{where}: unparsed simulation line {line!r}")
-        index, vector, levels = match.groups()
-        expected = "".join(str((len(rows) >> bit) & 1) for bit in range(width)) or "-"
-        if int(index) != len(rows) or vector != expected or len(levels) != count:
-            raise EquivalenceError(f"{where}: row out of order or of the wrong width: {line!r}")
-        rows.append(levels)
-    if ended is None:
-        raise EquivalenceError(f"{log}: the simulation output has no end line")
-    if ended != len(rows) or len(rows) != 1 << width:
-        raise EquivalenceError(f"{log}: {len(rows)} rows read, the end line counts {ended}, {1 << width} expected")
-    return {output: "".join(row[bit] for row in rows).upper() for bit, output in enumerate(cell.outputs)}
+    """Output levels of CELL for every vector, from the name check's testbench output."""
+    try:
+        tables = names.parse_simulation(text, [cell], log)
+    except names.NameCheckError as error:
+        raise EquivalenceError(str(error)) from None
+    return {output: levels.upper() for output, levels in tables[cell.name].items()}
 
 
 def model_ports(vvp_text, name):
@@ -255,7 +200,7 @@ def model_ports(vvp_text, name):
     for line in vvp_text.splitlines():
         match = SCOPE.match(line)
         if match:
-            inside = match.groups() == ("dut", name)
+            inside = match.groups() == (INSTANCE, name)
             continue
         match = names.PORT.match(line)
         if match and inside:
@@ -269,7 +214,7 @@ def simulate(cell, ports, model, folder):
     if not model.is_file():
         raise EquivalenceError(f"Verilog model {model} does not exist")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tb.v").write_text(testbench(cell))
+    (folder / "tb.v").write_text(names.write_testbench([cell]))
     command = ["iverilog", "-g2005", "-Wall", "-s", TESTBENCH, "-o", "tb.vvp", str(model.resolve()), "tb.v"]
     try:
         compiled = names.run(command, folder, "iverilog.log")

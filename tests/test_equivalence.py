@@ -208,7 +208,7 @@ def test_missing_iverilog_is_an_error(models, tmp_path, monkeypatch):
 # simulation output
 
 CELL = names.Cell("ilex_try_nand2_1", Path("case"), ["A", "B"], ["Y"], 1, "combinational", {})
-ROWS = ["ROW 0 00 1", "ROW 1 10 1", "ROW 2 01 1", "ROW 3 11 0"]
+ROWS = [f"ROW ilex_try_nand2_1 {row}" for row in ("0 00 1", "1 10 1", "2 01 1", "3 11 0")]
 
 
 def test_simulation_rows_read():
@@ -217,12 +217,12 @@ def test_simulation_rows_read():
 
 
 @pytest.mark.parametrize("lines, words", [
-    (ROWS + ["END 4", "ROW 4 00 1"], "output after the end line"),
+    (ROWS + ["END 4", "ROW ilex_try_nand2_1 4 00 1"], "output after the end line"),
     (ROWS[:2] + ["VCD info: dumpfile"] + ROWS[2:] + ["END 4"], "unparsed simulation line"),
-    (ROWS[:3] + ["END 3"], "3 rows read"),
+    (ROWS[:3] + ["END 3"], "has 3 rows, not 4"),
     (ROWS, "no end line"),
     ([ROWS[1], ROWS[0]] + ROWS[2:] + ["END 4"], "row out of order"),
-    (ROWS[:3] + ["ROW 3 11 01", "END 4"], "wrong width"),
+    (ROWS[:3] + ["ROW ilex_try_nand2_1 3 11 01", "END 4"], "wrong width"),
 ])
 def test_bad_simulation_output_fails(lines, words):
     print(f"expecting {words!r}")
