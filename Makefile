@@ -61,7 +61,7 @@ build/verilog/%.v: build/cells/%.json ilex/verilog.py ilex/names.py ilex/boolean
 
 # switch-level equivalence of the combinational cells
 equivalence: build/equivalence/report.txt
-build/equivalence/report.txt: ilex/equivalence.py ilex/verilog.py ilex/cdl.py $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/verilog/$(c).v) $(VENV)/.done
+build/equivalence/report.txt: ilex/equivalence.py ilex/verilog.py ilex/names.py ilex/boolean.py ilex/cdl.py $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/verilog/$(c).v) $(VENV)/.done
 	$(PY) -m ilex.equivalence $(GATES) --cdl-dir build/cdl --cells-dir build/cells --verilog-dir build/verilog --out $@
 
 # write bench of the flip-flop, which gates its layout
