@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from ilex import verilog
 
 CASES = Path(__file__).parent / "cases" / "verilog"
@@ -122,40 +124,19 @@ def test_flip_flop_on_an_inverted_clock_captures_at_the_falling_edge(tmp_path):
 
 # refusals
 
-def test_garbled_function_fails(tmp_path, capsys):
-    refused("ilex_try_garbled_1", tmp_path, capsys, "function of Y")
-
-
-def test_unknown_pin_fails(tmp_path, capsys):
-    refused("ilex_try_unknown_1", tmp_path, capsys, "C1, C2, which are not inputs")
-
-
-def test_garbled_json_fails(tmp_path, capsys):
-    refused("ilex_try_broken_1", tmp_path, capsys, "not valid JSON")
-
-
-def test_missing_json_fails(tmp_path, capsys):
-    refused("ilex_try_absent_1", tmp_path, capsys, "does not exist")
-
-
-def test_latch_has_no_model_yet(tmp_path, capsys):
-    refused("ilex_try_latch_1", tmp_path, capsys, "kind 'latch' has no model yet")
-
-
-def test_flip_flop_without_ff_fails(tmp_path, capsys):
-    refused("ilex_try_noff_1", tmp_path, capsys, "needs a ff object")
-
-
-def test_file_named_for_another_cell_fails(tmp_path, capsys):
-    refused("ilex_try_named_1", tmp_path, capsys, "ilex_try_other_1")
-
-
-def test_unknown_supply_fails(tmp_path, capsys):
-    refused("ilex_try_supply_1", tmp_path, capsys, "VPWR")
-
-
-def test_model_iverilog_refuses_fails(tmp_path, capsys):
-    refused("ilex_try_keyword_1", tmp_path, capsys, "iverilog refuses the model")
+@pytest.mark.parametrize("name, words", [
+    ("ilex_try_garbled_1", "function of Y"),
+    ("ilex_try_unknown_1", "C1, C2, which are not inputs"),
+    ("ilex_try_broken_1", "not valid JSON"),
+    ("ilex_try_absent_1", "does not exist"),
+    ("ilex_try_latch_1", "kind 'latch' has no model yet"),
+    ("ilex_try_noff_1", "needs a ff object"),
+    ("ilex_try_named_1", "ilex_try_other_1"),
+    ("ilex_try_supply_1", "VPWR"),
+    ("ilex_try_keyword_1", "iverilog refuses the model"),
+])
+def test_bad_description_is_refused(tmp_path, capsys, name, words):
+    refused(name, tmp_path, capsys, words)
 
 
 def test_one_bad_cell_fails_the_run_but_not_the_others(tmp_path, capsys):
