@@ -1,8 +1,5 @@
 """Upset-immune D flip-flop"""
-import hdl21
-from ihp_hdl21.primitives import LV_NMOS, LV_PMOS, IhpMosParams
-
-LENGTH = 0.13
+from ilex.devices import Cell, LENGTH
 
 description = {
     "kind": "flipflop",
@@ -11,74 +8,75 @@ description = {
     "labels": ["h", "hr", "hb", "hbr", "x", "xr", "xb", "xbr", "clkb_a", "clkb_b"],
 }
 
+# finger width (um) of each row, fingers and gate length of every device group
+SIZES = {
+    "clock": {"n": 0.74, "p": 1.12},
+    "t_in": {"n": 0.74, "p": 1.12},
+    "master_inverter": {"n": 0.42, "p": 0.64},
+    "master": {"n": 0.52, "p": 1.12},
+    "t_hold": {"n": 0.74, "p": 1.12},
+    "hold_b": {"n": 0.30, "p": 0.30},
+    "hold_br": {"n": 0.30, "p": 0.30},
+    "hold": {"n": 0.15, "p": 0.15},
+    "output": {"n": 0.74, "p": 1.12},
+}
 
-def build():
-    cell = hdl21.Module(name="ilex_dfsei_1")
-    cell.add(hdl21.Output(name="Q"))
-    cell.add(hdl21.Input(name="CLK"))
-    cell.add(hdl21.Input(name="D"))
-    cell.add(hdl21.Port(name="VDD"))
-    cell.add(hdl21.Port(name="VSS"))
 
-    def net(name):
-        found = cell.get(name)
-        return found if found is not None else cell.add(hdl21.Signal(name=name))
+def build(sizes=SIZES):
+    cell = Cell("ilex_dfsei_1", ["Q"], ["CLK", "D"])
 
-    def nmos(name, drain, gate, source, width):
-        device = LV_NMOS(IhpMosParams(w=width, l=LENGTH))
-        cell.add(device(d=net(drain), g=net(gate), s=net(source), b=cell.VSS), name=name)
+    def size(group, row):
+        entry = sizes[group]
+        fingers = entry.get(f"{row}_fingers", entry.get("fingers", 1))
+        return {"width": entry[row], "fingers": fingers, "length": entry.get("length", LENGTH)}
 
-    def pmos(name, drain, gate, source, width):
-        device = LV_PMOS(IhpMosParams(w=width, l=LENGTH))
-        cell.add(device(d=net(drain), g=net(gate), s=net(source), b=cell.VDD), name=name)
+    def inverter(group, out, into):
+        cell.nmos(f"n_{out}", out, into, "VSS", **size(group, "n"))
+        cell.pmos(f"p_{out}", out, into, "VDD", **size(group, "p"))
 
-    def inverter(name, out, into, nwidth, pwidth):
-        nmos(f"n_{name}", out, into, "VSS", nwidth)
-        pmos(f"p_{name}", out, into, "VDD", pwidth)
+    def transmission_gate(group, name, a, b, ngate, pgate):
+        cell.nmos(f"n_{name}", b, ngate, a, **size(group, "n"))
+        cell.pmos(f"p_{name}", b, pgate, a, **size(group, "p"))
 
-    def transmission_gate(name, a, b, ngate, pgate):
-        nmos(f"n_{name}", b, ngate, a, 0.74)
-        pmos(f"p_{name}", b, pgate, a, 1.12)
-
-    def c_element(out, first, second, width):
+    def c_element(group, out, first, second):
         # two series devices each side, the first input next to the supply
-        pmos(f"p_{out}_1", f"{out}_p", first, "VDD", width)
-        pmos(f"p_{out}_2", out, second, f"{out}_p", width)
-        nmos(f"n_{out}_2", out, second, f"{out}_n", width)
-        nmos(f"n_{out}_1", f"{out}_n", first, "VSS", width)
+        cell.pmos(f"p_{out}_1", f"{out}_p", first, "VDD", **size(group, "p"))
+        cell.pmos(f"p_{out}_2", out, second, f"{out}_p", **size(group, "p"))
+        cell.nmos(f"n_{out}_2", out, second, f"{out}_n", **size(group, "n"))
+        cell.nmos(f"n_{out}_1", f"{out}_n", first, "VSS", **size(group, "n"))
 
     def master_latch(x, xb, clkb, partner):
         # drive x while CLK is high from a clocked C-element of both branches, so that a
         # struck x or xb leaves it floating and h restores it through T2
-        inverter(xb, xb, x, 0.42, 0.64)
-        pmos(f"p_{x}_1", f"{x}_p1", xb, "VDD", 1.12)
-        pmos(f"p_{x}_2", f"{x}_p2", partner, f"{x}_p1", 1.12)
-        pmos(f"p_{x}_3", x, clkb, f"{x}_p2", 1.12)
-        nmos(f"n_{x}_3", x, "CLK", f"{x}_n2", 0.52)
-        nmos(f"n_{x}_2", f"{x}_n2", partner, f"{x}_n1", 0.52)
-        nmos(f"n_{x}_1", f"{x}_n1", xb, "VSS", 0.52)
+        inverter("master_inverter", xb, x)
+        cell.pmos(f"p_{x}_1", f"{x}_p1", xb, "VDD", **size("master", "p"))
+        cell.pmos(f"p_{x}_2", f"{x}_p2", partner, f"{x}_p1", **size("master", "p"))
+        cell.pmos(f"p_{x}_3", x, clkb, f"{x}_p2", **size("master", "p"))
+        cell.nmos(f"n_{x}_3", x, "CLK", f"{x}_n2", **size("master", "n"))
+        cell.nmos(f"n_{x}_2", f"{x}_n2", partner, f"{x}_n1", **size("master", "n"))
+        cell.nmos(f"n_{x}_1", f"{x}_n1", xb, "VSS", **size("master", "n"))
 
     # local clocks
-    inverter("clkb_a", "clkb_a", "CLK", 0.74, 1.12)
-    inverter("clkb_b", "clkb_b", "CLK", 0.74, 1.12)
+    inverter("clock", "clkb_a", "CLK")
+    inverter("clock", "clkb_b", "CLK")
 
     # transfer stage
-    transmission_gate("t0", "D", "x", "clkb_a", "CLK")
+    transmission_gate("t_in", "t0", "D", "x", "clkb_a", "CLK")
     master_latch("x", "xb", "clkb_a", "xbr")
-    transmission_gate("t2", "x", "h", "CLK", "clkb_a")
-    transmission_gate("t1", "D", "xr", "clkb_b", "CLK")
+    transmission_gate("t_hold", "t2", "x", "h", "CLK", "clkb_a")
+    transmission_gate("t_in", "t1", "D", "xr", "clkb_b", "CLK")
     master_latch("xr", "xbr", "clkb_b", "xb")
-    transmission_gate("t3", "xr", "hr", "CLK", "clkb_b")
+    transmission_gate("t_hold", "t3", "xr", "hr", "CLK", "clkb_b")
 
     # hold stage, mirrored stacks in the redundant copies
-    c_element("hb", "h", "hr", 0.3)
-    c_element("hbr", "hr", "h", 0.3)
-    c_element("h", "hb", "hbr", 0.15)
-    c_element("hr", "hbr", "hb", 0.15)
+    c_element("hold_b", "hb", "h", "hr")
+    c_element("hold_br", "hbr", "hr", "h")
+    c_element("hold", "h", "hb", "hbr")
+    c_element("hold", "hr", "hbr", "hb")
 
     # output
-    inverter("q", "Q", "hb", 0.74, 1.12)
-    return cell
+    inverter("output", "Q", "hb")
+    return cell.module
 
 
 ilex_dfsei_1 = build()

@@ -21,12 +21,12 @@ class Cell:
         found = self.module.get(name)
         return found if found is not None else self.module.add(hdl21.Signal(name=name))
 
-    def nmos(self, name, drain, gate, source, width, fingers=1):
-        device = LV_NMOS(IhpMosParams(w=round(width * fingers, 3), l=LENGTH, ng=fingers))
+    def nmos(self, name, drain, gate, source, width, fingers=1, length=LENGTH):
+        device = LV_NMOS(IhpMosParams(w=round(width * fingers, 3), l=length, ng=fingers))
         self.module.add(device(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net("VSS")),
                         name=name)
 
-    def pmos(self, name, drain, gate, source, width, fingers=1):
-        device = LV_PMOS(IhpMosParams(w=round(width * fingers, 3), l=LENGTH, ng=fingers))
+    def pmos(self, name, drain, gate, source, width, fingers=1, length=LENGTH):
+        device = LV_PMOS(IhpMosParams(w=round(width * fingers, 3), l=length, ng=fingers))
         self.module.add(device(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net("VDD")),
                         name=name)
