@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ilex.layers import layer
-from ilex.route import Geometry, Grid, InputError, read_frame, read_rules
+from ilex.route import ROWS, Geometry, Grid, InputError, read_frame, read_rules
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -106,12 +106,38 @@ class Drawing:
         for keys in self.routes.values():
             for key in keys:
                 if key[0] == "dc":
-                    lanes[(key[1], key[3])] += [rect for name, rect in self.geometry.footprint(key) if name == "activ"]
-        for pieces in lanes.values():
-            rects.append((min(r[0] for r in pieces), min(r[1] for r in pieces),
-                          max(r[2] for r in pieces), max(r[3] for r in pieces)))
+                    lanes[(key[1], key[3])].append(self.geometry.dogbone(key))
+        for (lane, row), bones in lanes.items():
+            whole = [pieces[0] for pieces in bones if len(pieces) == 1]
+            if whole:
+                rects.append(bounds(whole))
+            # pads on necks merge only with pads on the same side of the lane's activ
+            base = self.geometry.base_span[(lane, row)]
+            for side in (lambda pad: pad[3] <= base[0], lambda pad: pad[1] >= base[1]):
+                pads = [pieces[0] for pieces in bones if len(pieces) == 2 and side(pieces[0])]
+                if pads:
+                    rects.append(bounds(pads))
+            rects += [pieces[1] for pieces in bones if len(pieces) == 2]
         self.activ = region(rects)
         self.shapes("Activ", self.activ)
+
+    def check_lengths(self, poly):
+        """Stop unless the poly over every finger's activ is exactly the finger's gate length wide."""
+        channels = poly & self.activ
+        for column in self.sticks["columns"]:
+            for row in ROWS:
+                finger = column.get(row)
+                if not finger:
+                    continue
+                if not isinstance(finger.get("length"), int):
+                    raise LayoutError(f"finger {finger.get('device')} has no gate length; plan the sticks again")
+                x = self.geometry.xs[column["lane"]]
+                y = (finger["span"][0] + finger["span"][1]) // 2
+                found = channels.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+                drawn = found.bbox().width() if found.count() == 1 else None
+                if drawn != finger["length"]:
+                    raise LayoutError(f"the gate of finger {finger['device']} is drawn {drawn} nm long over its "
+                                      f"activ, not {finger['length']} nm")
 
     def gates(self):
         return {net: [tuple(rect) for name, rect in self.sticks["plan"]["gates"] if name == net]
@@ -185,6 +211,7 @@ class Drawing:
         check_apart(self.upper, "Metal2")
         check_area(with_rails, self.rules["M1_d"], "Metal1")
         check_area(self.upper, self.rules["Mn_d"], "Metal2")
+        self.check_lengths(sum(poly.values(), db.Region()))
         for net in sorted(metal):
             self.shapes("Metal1", metal[net])
             self.shapes("GatPoly", poly[net])
@@ -208,6 +235,10 @@ class Drawing:
             self.label(net, self.geometry.xs[i], self.geometry.ys[j])
         self.boundary()
         return self.layout
+
+
+def bounds(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
 
 
 def close(shapes, space):

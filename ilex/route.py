@@ -8,8 +8,8 @@ from pathlib import Path
 
 # rules that the grid and the router read, beyond those of the frame
 RULES = [
-    "grid", "Act_a", "Act_b", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e",
-    "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_c1", "NW_c", "NW_d", "pSD_c", "pSD_d",
+    "grid", "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d",
+    "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "V1_a", "V1_c1", "NW_c", "NW_d", "pSD_c", "pSD_d",
     "pSD_i", "pSD_j", "Mn_a", "Mn_b", "Mn_d", "V1_b",
 ]
 
@@ -135,6 +135,20 @@ class Grid:
         self.extension = r["M1_c1"]
         self.contact_half = r["Cnt_a"] // 2
         self.activ_half = r["Cnt_a"] // 2 + r["Cnt_c"]
+        self.bar_half = snap_up(r["Act_a"], 2 * self.step) // 2
+
+        # longest gate that fits the lanes, with each limit on the larger half of the gate
+        halves = [
+            # contacts on the diffusion lanes beside it
+            self.pitch - r["Cnt_f"] - self.contact_half,
+            # the next gate
+            (2 * self.pitch - r["Gat_b"]) // 2,
+            # an activ bar or dogbone neck beside its endcap
+            self.pitch - r["Gat_d"] - self.bar_half,
+            # the next gate's source or drain, stretched to Act_c, beside its endcap
+            (2 * self.pitch - r["Act_c"] - r["Gat_d"]) // 2,
+        ]
+        self.longest_gate = 2 * (min(halves) // self.step * self.step)
         self.margin = max(r["Act_b"] // 2 + self.activ_half, r["Gat_b"] // 2 + self.pad // 2,
                           r["M1_b"] // 2 + self.pin_width // 2, r["M1_b"] // 2 + r["M1_a"] // 2 + self.extension)
         self.margin = snap_up(self.margin, self.step)
@@ -179,6 +193,16 @@ class Grid:
     def pitch_value(r):
         """Lanes alternate between diffusion and gate, one Metal1 pitch apart."""
         return max(r["M1_a"] + r["M1_b"], r["Gat_a"] + r["Gat_b"], r["Gat_a"] // 2 + r["Cnt_f"] + r["Cnt_a"] // 2)
+
+    def gate_edges(self, x, length):
+        """Left and right edge of a gate of LENGTH nm on the lane at X; an odd number of grid steps leans right."""
+        left = x - length // 2 // self.step * self.step
+        return left, left + length
+
+    def activ_edges(self, x, length):
+        """Activ of a finger at X: to both diffusion lanes, and further where the lane is nearer the gate than Act_c."""
+        left, right = self.gate_edges(x, length)
+        return min(x - self.pitch, left - self.rules["Act_c"]), max(x + self.pitch, right + self.rules["Act_c"])
 
     def max_width(self, row):
         low, high = self.gate_limits[row]
@@ -238,6 +262,80 @@ class Geometry:
         self.base_span = {(lane, row): tuple(span) for lane, row, span in plan["diff_lanes"]}
         self.diff_net = {(lane, row): net for lane, row, net in plan["diff_nets"]}
 
+        # gate poly off activ, the endcaps
+        self.field_poly = []
+        for net, gate in self.gate_rects:
+            pieces = [gate]
+            for activ in self.activ:
+                pieces = [piece for part in pieces for piece in subtract(part, activ)]
+            self.field_poly += pieces
+        self.dogbones = {}
+
+    # dogbones of source and drain contacts
+
+    def dogbone(self, key):
+        """Activ of a source or drain contact: one piece that reaches the lane's activ, or a pad on a neck."""
+        if key in self.dogbones:
+            return self.dogbones[key]
+        _, i, j, row = key
+        x, y = self.xs[i], self.ys[j]
+        a, n = self.grid.activ_half, self.grid.bar_half
+        base = self.base_span[(i, row)]
+        # the dogbone reaches the lane's activ only where the contact lies outside it
+        whole = (x - a, min(y - a, base[1]), x + a, max(y + a, base[0]))
+        pieces = [whole]
+        # Beside a gate longer than 2 x (pitch - activ_half - Gat_d) the full width comes within Gat_d of its
+        # endcap. A pad clear of the endcap then hangs on a neck of the activ bar's width.
+        if not self.clear_of_endcaps([self.lane_reach(whole, base)]):
+            if y + a < base[0]:
+                left, right = self.neck_edges(x, base[0], base[0] + 1)
+                pieces = [(x - a, y - a, x + a, y + a), (left, y + a, right, base[0])]
+            elif y - a > base[1]:
+                left, right = self.neck_edges(x, base[1] - 1, base[1])
+                pieces = [(x - a, y - a, x + a, y + a), (left, base[1], right, y - a)]
+        self.dogbones[key] = pieces
+        return pieces
+
+    def neck_edges(self, x, low, high):
+        """Left and right side of the neck on the lane at X, which meets the activ that spans LOW to HIGH.
+
+        The neck keeps within the ends of that activ, because one that overhangs the end of a finger makes a
+        jog narrower than Act_a.
+        """
+        n = self.grid.bar_half
+        spans = sorted((rect[0], rect[2]) for rect in self.activ if rect[1] <= low and high <= rect[3])
+        start, end = x, x
+        grown = True
+        while grown:
+            grown = False
+            for left, right in spans:
+                if left <= end and right >= start and (left < start or right > end):
+                    start, end, grown = min(start, left), max(end, right), True
+        left = min(max(x - n, start), end - 2 * n)
+        return left, left + 2 * n
+
+    @staticmethod
+    def lane_reach(rect, base):
+        """RECT stretched over the lane's span, which the layout fills between the contacts of one lane."""
+        return rect[0], min(rect[1], base[0]), rect[2], max(rect[3], base[1])
+
+    def clear_of_endcaps(self, rects):
+        """True when the parts of RECTS off the planned activ keep Gat_d from every endcap."""
+        added = list(rects)
+        for activ in self.activ:
+            added = [piece for part in added for piece in subtract(part, activ)]
+        return all(rect_distance(piece, poly) >= self.rules["Gat_d"] for piece in added for poly in self.field_poly)
+
+    def dogbone_clear(self, key):
+        """True when KEY's dogbone keeps Gat_d from the endcaps, and a pad Act_b from the activ it does not touch."""
+        pieces = self.dogbone(key)
+        if len(pieces) == 1:
+            return self.clear_of_endcaps([self.lane_reach(pieces[0], self.base_span[(key[1], key[3])])])
+        pad = pieces[0]
+        if any(not overlaps(pad, activ) and rect_distance(pad, activ) < self.rules["Act_b"] for activ in self.activ):
+            return False
+        return self.clear_of_endcaps(pieces)
+
     # footprints in nm, by layer
 
     def footprint(self, key):
@@ -283,15 +381,8 @@ class Geometry:
         if kind == "dc":
             _, i, j, row = key
             x, y = self.xs[i], self.ys[j]
-            c, a = self.grid.contact_half, self.grid.activ_half
-            # the dogbone reaches the lane's activ only where the contact lies outside it
-            base = self.base_span[(i, row)]
-            low, high = y - a, y + a
-            if high < base[0]:
-                high = base[0]
-            if low > base[1]:
-                low = base[1]
-            return [("cont", (x - c, y - c, x + c, y + c)), ("activ", (x - a, low, x + a, high))]
+            c = self.grid.contact_half
+            return [("cont", (x - c, y - c, x + c, y + c))] + [("activ", rect) for rect in self.dogbone(key)]
         if kind == "pin":
             # the pad, and room above it for the Metal2 landing of a router's via
             _, i, j = key
@@ -403,8 +494,8 @@ class Router(Geometry):
         if kind == "dc":
             _, i, j, row = key
             low, high = self.grid.sd_limits[row]
-            activ = self.shapes[key][1][1]
-            if activ[1] < low or activ[3] > high:
+            pieces = [rect for layer, rect in self.shapes[key] if layer == "activ"]
+            if any(rect[1] < low or rect[3] > high for rect in pieces) or not self.dogbone_clear(key):
                 return set()
             return {self.diff_net[(i, row)]}
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import networkx as nx
 
 from ilex import cdl
-from ilex.route import NMOS, PMOS, ROWS, Grid, InputError, RouteError, Router, read_frame, read_rules, snap_up
+from ilex.route import NMOS, PMOS, ROWS, Grid, InputError, RouteError, Router, read_frame, read_rules
 
 SUPPLIES = {"VSS": NMOS, "VDD": PMOS}
 
@@ -39,6 +39,7 @@ class Finger:
     source: str
     drain: str
     width: int
+    length: int
 
 
 @dataclass
@@ -69,9 +70,7 @@ def fingers(subckt, grid):
     out = []
     for device in subckt.devices:
         row = PMOS if device.kind == "pmos" else NMOS
-        if round(device.l * 1000) != grid.rules["Gat_a"]:
-            raise SticksError(f"{subckt.name}: device {device.name} has l={device.l} um, only the least gate "
-                              f"length {grid.rules['Gat_a'] / 1000} um is drawn")
+        length = gate_length(subckt, device, grid)
         if device.bulk != ("VDD" if row == PMOS else "VSS"):
             raise SticksError(f"{subckt.name}: device {device.name} has bulk {device.bulk}")
         total = round(device.w * 1000)
@@ -86,9 +85,27 @@ def fingers(subckt, grid):
             for index in range(count):
                 source, drain = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
                 suffix = "" if count == 1 and device.m == 1 else f".{copy}.{index}"
-                chain.append(Finger(device.name + suffix, row, device.gate, source, drain, int(round(width))))
+                chain.append(Finger(device.name + suffix, row, device.gate, source, drain, int(round(width)), length))
             out.append((device, chain))
     return out
+
+
+def gate_length(subckt, device, grid):
+    """DEVICE's gate length in nm, between the kit's least and the longest that the lanes hold."""
+    least, longest, step = grid.rules["Gat_a"], grid.longest_gate, grid.step
+    length = device.l * 1000
+    if not math.isfinite(length):
+        problem = "which is no length"
+    elif abs(length - round(length)) > 1e-6 or round(length) % step:
+        problem = f"off the {step} nm grid"
+    elif round(length) < least:
+        problem = f"shorter than the kit's least gate length {least / 1000:g} um"
+    elif round(length) > longest:
+        problem = f"longer than the {longest / 1000:g} um that fits the lane grid"
+    else:
+        return int(round(length))
+    raise SticksError(f"{subckt.name}: device {device.name} has l={device.l:g} um, {problem} (lengths from "
+                      f"{least / 1000:g} um to {longest / 1000:g} um in steps of {step} nm are drawn)")
 
 
 def pair(chains):
@@ -250,7 +267,7 @@ def columns_of(units, sequence):
                     finger = chain[position]
                     left, right = (finger.drain, finger.source) if flip[row] else (finger.source, finger.drain)
                     column[row] = {"device": finger.name, "gate": finger.gate, "left": left, "right": right,
-                                   "width": finger.width}
+                                   "width": finger.width, "length": finger.length}
                 else:
                     column[row] = None
             columns.append(column)
@@ -272,8 +289,6 @@ def lanes_of(columns, widened):
 def plan_of(grid, subckt, columns, lanes, labels):
     """Gates, activ, diffusion lanes and the terminals of every net, on the grid."""
     r = grid.rules
-    pitch_half = grid.pitch
-    activ_half = grid.activ_half
     offset = grid.offset(lanes)
     x = lambda lane: grid.lane_x(lane, offset)
     gates, activ, diff_lanes, diff_nets = [], [], [], []
@@ -298,8 +313,10 @@ def plan_of(grid, subckt, columns, lanes, labels):
                     raise SticksError(f"lane {lane} of the {row} row holds {lane_net[lane]} and {net}")
                 lane_net[lane] = net
                 lane_spans.setdefault(lane, []).append(span)
-            activ.append((x(g) - grid.pitch, span[0], x(g) + grid.pitch, span[1]))
-            rect = (x(g) - r["Gat_a"] // 2, span[0] - r["Gat_c"], x(g) + r["Gat_a"] // 2, span[1] + r["Gat_c"])
+            start, end = grid.activ_edges(x(g), finger["length"])
+            activ.append((start, span[0], end, span[1]))
+            left, right = grid.gate_edges(x(g), finger["length"])
+            rect = (left, span[0] - r["Gat_c"], right, span[1] + r["Gat_c"])
             gates.append((finger["gate"], rect))
             nodes = [(g, j) for j, y in enumerate(grid.tracks)
                      if rect[1] <= y - r["Gat_a"] // 2 and y + r["Gat_a"] // 2 <= rect[3]]
@@ -316,8 +333,7 @@ def plan_of(grid, subckt, columns, lanes, labels):
             else:
                 union = (min(low for low, _ in spans), max(high for _, high in spans))
                 lane_span[lane] = union
-                half = snap_up(r["Act_a"], 2 * grid.step) // 2
-                activ.append((x(lane) - half, union[0], x(lane) + half, union[1]))
+                activ.append((x(lane) - grid.bar_half, union[0], x(lane) + grid.bar_half, union[1]))
 
         # bridge equal nets across empty gate lanes where their gates share some height
         groups = []
@@ -395,6 +411,29 @@ def widen_at(columns, conflicts):
     return boundaries
 
 
+def splits_for_contacts(subckt, plan, router, columns):
+    """Column boundaries where a diffusion that no contact fits on is shared by two fingers.
+
+    A long gate leaves no room for a contact beside it outside its own activ, so the diffusion that a narrow
+    long finger shares with another finger may have none. An empty lane pair at the boundary moves the two
+    gates apart, and the diffusion is bridged across it.
+    """
+    splits = []
+    for net, terminals in sorted(plan["nets"].items()):
+        for terminal in terminals:
+            if terminal["kind"] != "diff" or router.accesses(terminal, net):
+                continue
+            row = terminal["row"]
+            shared = [index for index in range(1, len(columns))
+                      if columns[index - 1][row] and columns[index][row]
+                      and columns[index - 1]["lane"] + 1 == columns[index]["lane"] - 1 in terminal["lanes"]]
+            if not shared:
+                raise SticksError(f"{subckt.name}: no contact fits on the {row} diffusion of {net} at lane "
+                                  f"{', '.join(map(str, terminal['lanes']))}, beside its long gates")
+            splits += [index for index in shared if index not in splits]
+    return sorted(splits)
+
+
 def build(subckt, grid, labels=()):
     """Sticks of SUBCKT: columns in order, and every net routed on the grid."""
     units = pair(fingers(subckt, grid))
@@ -408,21 +447,31 @@ def build(subckt, grid, labels=()):
     # route, widening where the nets clash
     widened = {}
     attempts = []
+    conflicts = set()
     for attempt in range(WIDENINGS + 1):
         lanes = lanes_of(columns, widened)
         plan = plan_of(grid, subckt, columns, lanes, set(labels))
         router = Router(grid, plan)
+        splits = splits_for_contacts(subckt, plan, router, columns)
+        if splits:
+            attempts.append({"lanes": lanes, "rounds": 0, "clean": False, "split": splits})
+            print(f"ilex.sticks: {subckt.name} with {lanes} lanes: no contact fits on a shared diffusion, "
+                  f"splitting it before column {', '.join(map(str, splits))}", file=sys.stderr)
+            for index in splits:
+                widened[index] = widened.get(index, 0) + 1
+            continue
         done = router.run(route_order(plan["nets"]))
         attempts.append({"lanes": lanes, "rounds": router.iterations, "clean": done})
         print(f"ilex.sticks: {subckt.name} with {lanes} lanes: "
               f"{'routed' if done else 'clashes'} after {router.iterations} rounds", file=sys.stderr)
         if done:
             break
-        for index in widen_at(columns, router.last_conflicts):
+        conflicts = router.last_conflicts
+        for index in widen_at(columns, conflicts):
             widened[index] = widened.get(index, 0) + 1
     else:
         raise RouteError(f"{subckt.name}: routing still clashes after {WIDENINGS} widenings "
-                         f"(elements {sorted(router.last_conflicts)[:6]})")
+                         f"(elements {sorted(conflicts)[:6]})")
 
     pairs = list(zip(columns, columns[1:]))
     return {
@@ -449,8 +498,8 @@ def breaks_between(left, right, row):
     return a is not None and b is not None and a["right"] != b["left"]
 
 
-def text(sticks):
-    """A review print of the columns and routes."""
+def text(sticks, least=None):
+    """A review print of the columns and routes; gates longer than LEAST (nm) show their length."""
     lines = [f"{sticks['cell']}: {len(sticks['columns'])} columns, {sticks['grid']['lanes']} lanes, "
              f"width {sticks['grid']['width'] / 1000:.2f} um, gaps {sticks['breaks']['gaps']}, "
              f"breaks pmos {sticks['breaks']['pmos']} nmos {sticks['breaks']['nmos']}"]
@@ -466,7 +515,9 @@ def text(sticks):
         lines.append(f"{row}: " + "  ".join(cells))
     for column in sticks["columns"]:
         split = column[PMOS] and column[NMOS] and column[PMOS]["gate"] != column[NMOS]["gate"]
-        names = [column[row]["device"] for row in ROWS if column[row]]
+        names = [column[row]["device"] + (f" (l {column[row]['length'] / 1000:g} um)"
+                                          if least is not None and column[row]["length"] > least else "")
+                 for row in ROWS if column[row]]
         lines.append(f"  lane {column['lane']:3d}: {' '.join(names)}{'  split gate' if split else ''}")
     for net, keys in sticks["routes"].items():
         counts = {}
@@ -515,7 +566,7 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sticks, indent=1) + "\n")
-    review = text(sticks)
+    review = text(sticks, grid.rules["Gat_a"])
     if args.text:
         Path(args.text).parent.mkdir(parents=True, exist_ok=True)
         Path(args.text).write_text(review)
