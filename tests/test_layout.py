@@ -201,3 +201,64 @@ def test_touching_nets_stop():
         touching = {first: layout.region([(0, 0, 100, 100)]), second: layout.region([(100, 0, 200, 100)])}
         with pytest.raises(layout.LayoutError, match="touch"):
             layout.check_apart(touching, "Metal1")
+
+
+LONG_CELLS = ["ilex_try_inv_long", "ilex_try_celem_long", "ilex_try_celem_inv_long"]
+
+
+@pytest.fixture(scope="module")
+def long_built(tmp_path_factory, kit_files):
+    """Sticks and GDS of the cells with 0.26 um gates."""
+    folder = tmp_path_factory.mktemp("long")
+    for cell in LONG_CELLS:
+        print(f"drawing {cell}")
+        assert sticks.main([str(CASES.parent / "sticks" / f"{cell}.cdl"), "--out", str(folder / f"{cell}.json"),
+                            "--rules", str(kit_files[0]), "--frame", str(kit_files[1])]) == 0
+        assert layout.main([str(folder / f"{cell}.json"), "--rules", str(kit_files[0]),
+                            "--frame", str(kit_files[1]), "--out", str(folder / f"{cell}.gds")]) == 0
+    return folder
+
+
+@pytest.mark.parametrize("cell", LONG_CELLS)
+def test_long_gate_is_its_length_over_activ(long_built, cell):
+    gds, top = read(long_built / f"{cell}.gds")
+    channels = shapes(gds, top, "GatPoly") & shapes(gds, top, "Activ")
+    devices = len(cdl.read(CASES.parent / "sticks" / f"{cell}.cdl").devices)
+    widths = sorted(polygon.bbox().width() for polygon in channels.each())
+    print(f"{cell}: channels {widths} nm long")
+    assert len(widths) == devices
+    assert set(widths) == {260}
+    assert all(polygon.is_box() for polygon in channels.each())
+
+
+@pytest.mark.parametrize("cell", LONG_CELLS)
+def test_long_gate_keeps_its_spacings(long_built, kit_files, cell):
+    # the kit's deck checks that a long gate's shapes could break, with the deck's metrics
+    rules = json.loads(kit_files[0].read_text())["rules"]
+    value = {name: round(rules[name] * 1000) for name in ("Act_a", "Act_b", "Act_c", "Gat_b", "Gat_d", "Cnt_f")}
+    gds, top = read(long_built / f"{cell}.gds")
+    poly, activ, cont = (shapes(gds, top, name) for name in ("GatPoly", "Activ", "Cont"))
+    found = {
+        "Act.a": activ.width_check(value["Act_a"], False, db.Metrics.Euclidian),
+        "Act.b": activ.space_check(value["Act_b"], False, db.Metrics.Euclidian),
+        "Act.c": poly.enclosed_check(activ, value["Act_c"], False, db.Metrics.Projection),
+        "Gat.b": poly.space_check(value["Gat_b"], False, db.Metrics.Euclidian),
+        "Gat.d": poly.separation_check(activ, value["Gat_d"], False, db.Metrics.Euclidian),
+        "Cnt.f": (cont & activ).separation_check(poly, value["Cnt_f"], False, db.Metrics.Euclidian),
+    }
+    for rule, pairs in found.items():
+        print(f"{cell} {rule}: {pairs.count()} violations")
+        assert pairs.is_empty(), f"{cell}: {rule} at {[str(pair) for pair in pairs.each()][:3]}"
+
+
+def test_length_the_gate_lacks_stops(long_built, kit_files, tmp_path, capsys):
+    # sticks whose finger claims another length than its gate rectangle holds
+    document = json.loads((long_built / "ilex_try_inv_long.json").read_text())
+    document["columns"][0]["nmos"]["length"] = 250
+    edited = tmp_path / "edited.json"
+    edited.write_text(json.dumps(document))
+    out = tmp_path / "out.gds"
+    code = layout.main([str(edited), "--rules", str(kit_files[0]), "--frame", str(kit_files[1]), "--out", str(out)])
+    assert code == 1
+    assert "drawn 260 nm long over its activ, not 250 nm" in capsys.readouterr().err
+    assert not out.exists()

@@ -122,3 +122,67 @@ def test_device_order_does_not_change_the_gaps(grid, tmp_path, name, folder, gap
     backward = sticks.build(cdl.read(tmp_path / f"{name}.cdl"), grid)
     print(f"{name}: {forward['breaks']['gaps']} gaps forward, {backward['breaks']['gaps']} backward")
     assert forward["breaks"]["gaps"] == backward["breaks"]["gaps"] == gaps
+
+
+def test_longest_gate_comes_from_the_rules(grid):
+    # Contacts on the diffusion lanes beside a gate keep Cnt_f: 2 x (0.34 - 0.11 - 0.08) um = 0.30 um. The next
+    # gate (Gat_b), an activ bar beside the endcap (Gat_d) and the next finger's source stretched to Act_c
+    # all leave more.
+    print(f"longest gate {grid.longest_gate} nm on a pitch of {grid.pitch} nm")
+    assert grid.longest_gate == 300
+
+
+@pytest.mark.parametrize("name", ["ilex_try_inv_long", "ilex_try_celem_long"])
+def test_long_gates_are_planned_their_length(grid, name):
+    result = plan(grid, name)
+    fingers = [column[row] for column in result["columns"] for row in (NMOS, PMOS) if column[row]]
+    assert {finger["length"] for finger in fingers} == {260}
+    for column in result["columns"]:
+        lane_x = grid.lane_x(column["lane"], result["grid"]["offset"])
+        for net, rect in result["plan"]["gates"]:
+            if rect[0] < lane_x < rect[2]:
+                assert rect[2] - rect[0] == 260
+
+
+def test_shared_diffusion_with_no_room_for_a_contact_splits(grid):
+    # The narrow long MN1 and the wide long MN2 share VSS. On every track a contact's activ on that lane comes
+    # within Gat_d of one endcap or the other, so an empty lane pair parts the two gates.
+    result = plan(grid, "ilex_try_celem_inv_long")
+    first, last = result["routing"][0], result["routing"][-1]
+    print(f"split before column {first.get('split')}, routed with {last['lanes']} lanes")
+    assert first.get("split") and last["clean"]
+    for index in first["split"]:
+        left, right = result["columns"][index - 1], result["columns"][index]
+        assert right["lane"] - left["lane"] == 4
+        assert {left[NMOS]["right"], right[NMOS]["left"]} == {"VSS"}
+
+
+def test_length_past_the_lanes_stops(kit_files, tmp_path, capsys):
+    source = CASES / "sticks" / "ilex_try_inv_long_past.cdl"
+    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert "device MN0 has l=0.305 um, longer than the 0.3 um" in error
+    assert not (tmp_path / "out.json").exists()
+
+
+@pytest.mark.parametrize("length, words", [
+    ("262.00n", "l=0.262 um, off the 5 nm grid"),
+    ("120.00n", "l=0.12 um, shorter than the kit's least gate length 0.13 um"),
+    # the CDL reader takes 1e999 as an infinite length
+    ("1e999", "l=inf um, which is no length"),
+])
+def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, words):
+    text = (CASES / "sticks" / "ilex_try_inv_long.cdl").read_text().replace("l=260.00n", f"l={length}")
+    source = tmp_path / "ilex_try_inv_long.cdl"
+    source.write_text(text)
+    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert f"device MN0 has {words}" in error
+    assert "from 0.13 um to 0.3 um" in error
+    assert not (tmp_path / "out.json").exists()

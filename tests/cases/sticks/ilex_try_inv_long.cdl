@@ -1,0 +1,6 @@
+* inverter of long gates at the kit's finger widths
+.SUBCKT ilex_try_inv_long Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=260.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=260.00n ng=1
+.ENDS

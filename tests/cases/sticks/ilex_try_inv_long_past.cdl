@@ -1,0 +1,6 @@
+* inverter one grid step longer than the longest gate that the lanes hold
+.SUBCKT ilex_try_inv_long_past Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=305.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=305.00n ng=1
+.ENDS
