@@ -10,15 +10,15 @@ description = {
 
 # finger width (um) of each row, fingers and gate length of every device group
 SIZES = {
-    "clock": {"n": 0.74, "p": 1.12},
-    "t_in": {"n": 0.74, "p": 1.12},
-    "master_inverter": {"n": 0.42, "p": 0.64},
-    "master": {"n": 0.52, "p": 1.12},
-    "t_hold": {"n": 0.74, "p": 1.12},
-    "hold_b": {"n": 0.30, "p": 0.30},
-    "hold_br": {"n": 0.30, "p": 0.30},
-    "hold": {"n": 0.15, "p": 0.15},
-    "output": {"n": 0.74, "p": 1.12},
+    "clock": {"n": 0.74, "p": 0.80},
+    "t_in": {"n": 0.84, "p": 1.20},
+    "master_inverter": {"n": 0.84, "p": 1.20},
+    "master": {"n": 0.84, "p": 1.20, "p_fingers": 2},
+    "t_hold": {"n": 0.84, "p": 1.20},
+    "hold_b": {"n": 0.84, "p": 0.84},
+    "hold_br": {"n": 0.42, "p": 0.42},
+    "hold": {"n": 0.15, "p": 0.15, "length": 0.26},
+    "output": {"n": 0.84, "p": 1.20},
 }
 
 

@@ -1,4 +1,5 @@
 """CDL netlists"""
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -47,9 +48,10 @@ def length_um(text, where):
     if not match:
         raise CdlError(f"{where}: cannot read the length {text!r}")
     value, unit = match.groups()
-    if unit == "" and "e" in value:
-        return float(value) * 1e6
-    return float(value) * SCALE[unit]
+    number = float(value) * (1e6 if unit == "" and "e" in value else SCALE[unit])
+    if not math.isfinite(number) or number <= 0:
+        raise CdlError(f"{where}: the length {text!r} is not a positive size")
+    return number
 
 
 def parse(text, source="<text>"):
@@ -131,7 +133,7 @@ def device(words, where):
     try:
         multiplier = int(float(params.get("m", "1")))
         fingers = int(float(params.get("ng", "1")))
-    except ValueError as error:
+    except (ValueError, OverflowError) as error:
         raise CdlError(f"{where}: {error}") from None
     return Device(words[0], MODELS[model], model, *nodes[:4],
                   w=length_um(params["w"], where), l=length_um(params["l"], where), m=multiplier, ng=fingers)

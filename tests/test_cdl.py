@@ -26,6 +26,19 @@ def test_lengths():
         cdl.length_um("wide", "here")
 
 
+@pytest.mark.parametrize("text", ["1e999", "-0.5u", "0n"])
+def test_length_that_is_no_size_is_named(text):
+    with pytest.raises(cdl.CdlError, match="is not a positive size"):
+        cdl.length_um(text, "here")
+
+
+def test_huge_finger_count_is_named(tmp_path):
+    path = tmp_path / "huge.cdl"
+    path.write_text(".SUBCKT huge Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1e999\n.ENDS\n")
+    with pytest.raises(cdl.CdlError, match="huge.cdl"):
+        cdl.read(path)
+
+
 def test_garbled_cdl_is_named():
     with pytest.raises(cdl.CdlError, match="garbled.cdl:3"):
         cdl.read(CASES / "garbled.cdl")

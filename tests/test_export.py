@@ -92,11 +92,13 @@ def test_flipflop_reads_back_and_matches_the_module(tmp_path):
 
 
 def test_flipflop_sizes_fit_the_row(tmp_path):
+    # widest fingers that leave a gate contact track between the rows, only the keepers are long
     assert export("ilex_dfsei_1", tmp_path).returncode == 0
     for device in cdl.read(tmp_path / "ilex_dfsei_1.cdl").devices:
-        print(device.name, device.kind, device.w)
-        assert device.w >= 0.15 and device.l == pytest.approx(0.13)
-        assert device.w <= (1.12 if device.kind == "pmos" else 0.74)
+        finger = device.w / device.ng
+        print(device.name, device.kind, device.w, device.ng, device.l)
+        assert 0.15 <= finger <= (1.20 if device.kind == "pmos" else 0.84) + 1e-9
+        assert device.l == pytest.approx(0.26 if device.w == pytest.approx(0.15) else 0.13)
 
 
 def test_combinational_cell_in_kit_port_order(tmp_path):

@@ -168,11 +168,21 @@ def test_length_past_the_lanes_stops(kit_files, tmp_path, capsys):
     assert not (tmp_path / "out.json").exists()
 
 
+def test_infinite_length_stops_in_the_reader(kit_files, tmp_path, capsys):
+    text = (CASES / "sticks" / "ilex_try_inv_long.cdl").read_text().replace("l=260.00n", "l=1e999")
+    source = tmp_path / "ilex_try_inv_long.cdl"
+    source.write_text(text)
+    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert "the length '1e999' is not a positive size" in error
+
+
 @pytest.mark.parametrize("length, words", [
     ("262.00n", "l=0.262 um, off the 5 nm grid"),
     ("120.00n", "l=0.12 um, shorter than the kit's least gate length 0.13 um"),
-    # the CDL reader takes 1e999 as an infinite length
-    ("1e999", "l=inf um, which is no length"),
 ])
 def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, words):
     text = (CASES / "sticks" / "ilex_try_inv_long.cdl").read_text().replace("l=260.00n", f"l={length}")

@@ -11,7 +11,7 @@ and a datasheet. No kit cell is copied.
 
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 60 | drawn, no Liberty yet |
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 61 | drawn, no Liberty yet |
 | ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 17 | drawn, no Liberty yet |
 | ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 28 | drawn, no Liberty yet |
 | ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 9 | drawn, no Liberty yet |
@@ -21,7 +21,9 @@ and a datasheet. No kit cell is copied.
 
 Every drawn cell passes the kit's DRC, LVS, extraction, the LEF check, abutment with the kit's cells and
 with each other, originality and the logic check against its Verilog model in `signoff run`. The widths
-come from `make layout` and are compared with the kit's cells in doc/cells.md.
+come from `make layout` and are compared with the kit's cells in doc/cells.md. The flip-flop's
+clock-to-Q is at most 1.47 times that of sg13g2_dfrbp_1 at both corners (the speed bench of `signoff
+run`, doc/hardening_notes.md).
 
 The list of what is not met yet is signoff/pending. It names every failing sign-off item and, under
 `roadmap:` keys, every planned cell, study and planted fault that is not built.

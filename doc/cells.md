@@ -14,7 +14,7 @@ that added this page. Kit widths are the SIZE lines of the kit's sg13g2_stdcell 
 
 | Cell | Transistors | Width (sites) | Bound (sites) | Kit cell of the same class (sites) | Kit composition it replaces (sites) |
 |---|---|---|---|---|---|
-| ilex_dfsei_1 | 46 | 60 | 40 | sg13g2_dfrbp_1, 34 transistors (29) | none, the kit has no upset-immune flip-flop |
+| ilex_dfsei_1 | 46, 52 fingers | 61 | 40 | sg13g2_dfrbp_1, 34 transistors (29) | none, the kit has no upset-immune flip-flop |
 | ilex_aoi22_2 | 8, two fingers each | 17 | 13 | sg13g2_nor4_2 (12) | sg13g2_a22oi_1 and sg13g2_buf_2 (6 + 5 = 11) |
 | ilex_aoi22_4 | 8, four fingers each | 28 | 26 | twice sg13g2_nor4_2 (24) | sg13g2_a22oi_1 and sg13g2_buf_4 (6 + 8 = 14) |
 | ilex_oai22_1 | 8 | 9 | 7 | sg13g2_a22oi_1 (6) | two sg13g2_nor2_1 and sg13g2_or2_1 (4 + 4 + 5 = 13) |
@@ -22,7 +22,8 @@ that added this page. Kit widths are the SIZE lines of the kit's sg13g2_stdcell 
 | ilex_aoi222_1 | 12 | 11 | 10 | sg13g2_a221oi_1, 10 transistors (8) | sg13g2_a22oi_1, sg13g2_nand2_1 and sg13g2_and2_1 (6 + 4 + 5 = 15) |
 | ilex_nor4_4 | 14, buffered form | 20 | 26 | twice sg13g2_nor4_2 (24) | sg13g2_nor4_1 and sg13g2_buf_4 (6 + 8 = 14) |
 
-Only ilex_nor4_4 meets its bound. The other cells are wider than their bounds because the layout step
+The flip-flop's width is from the commit that re-sized it for clock-to-Q. Only ilex_nor4_4 meets its
+bound. The other cells are wider than their bounds because the layout step
 still places every gate and every diffusion on lanes one Metal1 pitch apart (0.68 um from gate to gate)
 and keeps the fingers of one device side by side, which costs the drive-2 and drive-4 cells three
 diffusion gaps each. Each miss is a pending row of the sign-off (`ilex:goals:CELL.area_um2`) until the
