@@ -168,23 +168,14 @@ def test_length_past_the_lanes_stops(kit_files, tmp_path, capsys):
     assert not (tmp_path / "out.json").exists()
 
 
-def test_infinite_length_stops_in_the_reader(kit_files, tmp_path, capsys):
-    text = (CASES / "sticks" / "ilex_try_inv_long.cdl").read_text().replace("l=260.00n", "l=1e999")
-    source = tmp_path / "ilex_try_inv_long.cdl"
-    source.write_text(text)
-    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
-                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
-    error = capsys.readouterr().err
-    print(error)
-    assert code == 1
-    assert "the length '1e999' is not a positive size" in error
-
-
-@pytest.mark.parametrize("length, words", [
-    ("262.00n", "l=0.262 um, off the 5 nm grid"),
-    ("120.00n", "l=0.12 um, shorter than the kit's least gate length 0.13 um"),
+@pytest.mark.parametrize("length, says", [
+    ("262.00n", ["device MN0 has l=0.262 um, off the 5 nm grid", "from 0.13 um to 0.3 um"]),
+    ("120.00n", ["device MN0 has l=0.12 um, shorter than the kit's least gate length 0.13 um",
+                 "from 0.13 um to 0.3 um"]),
+    # the CDL reader stops this one before sticks sees it
+    ("1e999", ["the length '1e999' is not a positive size"]),
 ])
-def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, words):
+def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, says):
     text = (CASES / "sticks" / "ilex_try_inv_long.cdl").read_text().replace("l=260.00n", f"l={length}")
     source = tmp_path / "ilex_try_inv_long.cdl"
     source.write_text(text)
@@ -193,6 +184,6 @@ def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, 
     error = capsys.readouterr().err
     print(error)
     assert code == 1
-    assert f"device MN0 has {words}" in error
-    assert "from 0.13 um to 0.3 um" in error
+    for words in says:
+        assert words in error
     assert not (tmp_path / "out.json").exists()
