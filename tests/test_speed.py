@@ -26,7 +26,7 @@ def post(log):
 ])
 def test_larger_ratio_is_taken(case, rise, fall, worst):
     print(f"ratios of {case}")
-    result = post(CASES / f"{case}.log")
+    result = post(CASES / f"{case}.txt")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["rise_ratio"]) == pytest.approx(rise)
@@ -43,7 +43,7 @@ def test_larger_ratio_is_taken(case, rise, fall, worst):
 ])
 def test_unusable_output_fails(case, says):
     print(f"ratios of {case}")
-    result = post(CASES / f"{case}.log")
+    result = post(CASES / f"{case}.txt")
     assert result.returncode == 1
     assert says in result.stderr
     assert "clock_to_q_ratio" not in result.stdout
