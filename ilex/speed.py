@@ -96,12 +96,8 @@ def deck(corner, kit_paths):
 
 def run(folder, corner, dut, kit_paths):
     """Figures of one run with DUT (SPICE text of ilex_dfsei_1) in FOLDER."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
-    (folder / "dut.sp").write_text(dut)
-    (folder / "bench.sp").write_text(deck(corner, kit_paths))
+    writebench.prepare_text(folder, dut, deck(corner, kit_paths))
     result = writebench.run_ngspice(folder)
-    values = writebench.parse(result.stdout, result.stderr, folder / "bench.sp", names=FIGURES, may_fail=())
+    values = writebench.parse(result.stdout, result.stderr, Path(folder) / "bench.sp", names=FIGURES, may_fail=())
     values.update(ratios(read_delays(result.stdout)))
     return values

@@ -94,9 +94,7 @@ def gate_length(subckt, device, grid):
     """DEVICE's gate length in nm, between the kit's least and the longest that the lanes hold."""
     least, longest, step = grid.rules["Gat_a"], grid.longest_gate, grid.step
     length = device.l * 1000
-    if not math.isfinite(length):
-        problem = "which is no length"
-    elif abs(length - round(length)) > 1e-6 or round(length) % step:
+    if abs(length - round(length)) > 1e-6 or round(length) % step:
         problem = f"off the {step} nm grid"
     elif round(length) < least:
         problem = f"shorter than the kit's least gate length {least / 1000:g} um"

@@ -119,12 +119,18 @@ def common_values(subckt, corner):
 
 def prepare(folder, subckt, source, deck):
     """A fresh run folder with the deck, the DUT and the kit's .spiceinit limited to one thread."""
+    prepare_text(folder, spice_netlist(subckt, source), deck)
+
+
+def prepare_text(folder, dut, deck):
+    """As prepare, with the DUT given as SPICE text."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     spiceinit = kit.spiceinit().read_text()
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "dut.sp").write_text(spice_netlist(subckt, source))
+    (folder / "dut.sp").write_text(dut)
     (folder / "bench.sp").write_text(deck)
 
 
