@@ -25,13 +25,13 @@ set num_threads=1
 tran 1p 18n
 meas tran half find v(vdd) at=1n
 let mid = half / 2
-* clock-to-Q from CLK at VDD/2 to Q at VDD/2
-meas tran ilex_rise trig v(clk) val=mid rise=2 targ v(q) val=mid rise=1
+* clock-to-Q from CLK at VDD/2 to Q at VDD/2, each Q edge looked for only after D last moved
+meas tran ilex_rise trig v(clk) val=mid rise=2 targ v(q) val=mid rise=1 td=6n
 meas tran ilex_fall trig v(clk) val=mid rise=3 targ v(q) val=mid fall=1 td=14n
-meas tran kit_rise trig v(clk) val=mid rise=2 targ v(qk) val=mid rise=1
+meas tran kit_rise trig v(clk) val=mid rise=2 targ v(qk) val=mid rise=1 td=6n
 meas tran kit_fall trig v(clk) val=mid rise=3 targ v(qk) val=mid fall=1 td=14n
 * master settling: D of ilex_dfsei_1 at VDD/2 to xb at VDD/2
-meas tran settle_rise trig v(d_ilex) val=mid rise=1 targ v(xdut.xb) val=mid fall=1
+meas tran settle_rise trig v(d_ilex) val=mid rise=1 targ v(xdut.xb) val=mid fall=1 td=5n
 meas tran settle_fall trig v(d_ilex) val=mid fall=1 td=7n targ v(xdut.xb) val=mid rise=1 td=7n
 let ilex_rise_ps = ilex_rise * 1e12
 let ilex_fall_ps = ilex_fall * 1e12

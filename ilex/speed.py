@@ -11,10 +11,7 @@ from ilex import kit, writebench
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "speed.sp"
 KIT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_inv_1")
-CORNERS = {
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
-}
+CORNERS = writebench.CORNERS
 DELAYS = ("ilex_rise_ps", "ilex_fall_ps", "kit_rise_ps", "kit_fall_ps")
 FIGURES = DELAYS + ("settle_rise_ps", "settle_fall_ps")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
