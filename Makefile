@@ -14,10 +14,10 @@ CELLS := ilex_dfsei_1 $(GATES)
 BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
 JOBS ?= $(shell nproc)
 
-.PHONY: setup library netlist verilog equivalence writebench frame rules names sticks layout lef extract views test check signoff clean
+.PHONY: setup library netlist verilog equivalence writebench frame rules names sticks sticks-report layout lef extract views test check signoff clean
 .DELETE_ON_ERROR:
 
-library: setup frame rules names verilog equivalence writebench lef extract
+library: setup frame rules names verilog equivalence writebench sticks-report lef extract
 
 # venvs
 setup: $(VENV)/.done $(VENV_HDL)/.done
@@ -71,12 +71,17 @@ build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl ilex/writebench.p
 
 # sticks, layout, LEF
 sticks: $(foreach c,$(CELLS),build/sticks/$(c).json)
-build/sticks/%.json: build/cdl/%.cdl build/cells/%.json ilex/sticks.py ilex/route.py build/kit/rules.json build/kit/frame.json build/names/report.txt
+build/sticks/%.json: build/cdl/%.cdl build/cells/%.json ilex/sticks.py ilex/place.py ilex/geometry.py ilex/router.py build/kit/rules.json build/kit/frame.json build/names/report.txt
 	$(PY) -m ilex.sticks $< --rules build/kit/rules.json --frame build/kit/frame.json --cell-json build/cells/$*.json --out $@ --text build/sticks/$*.txt
+
+# one line for each cell: sites, transistors, gaps and the lower bound
+sticks-report: build/sticks/report.txt
+build/sticks/report.txt: $(foreach c,$(CELLS),build/sticks/$(c).json) ilex/sticks.py
+	$(PY) -m ilex.sticks report $(foreach c,$(CELLS),build/sticks/$(c).json) --out $@
 
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
 build/gds/ilex_dfsei_1.gds: build/bench/write/ilex_dfsei_1.txt
-build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json ilex/layout.py ilex/route.py
+build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json ilex/layout.py ilex/place.py ilex/geometry.py
 	$(PY) -m ilex.layout $< --rules build/kit/rules.json --frame build/kit/frame.json --out $@
 
 lef: $(foreach c,$(CELLS),build/lef/$(c).lef)
@@ -107,7 +112,7 @@ check: setup
 	scripts/stage netlists $(MAKE) --no-print-directory -j$(JOBS) netlist names verilog
 	scripts/stage equivalence $(MAKE) --no-print-directory equivalence
 	scripts/stage write-bench $(MAKE) --no-print-directory writebench
-	scripts/stage layout $(MAKE) --no-print-directory -j$(JOBS) frame rules sticks layout lef
+	scripts/stage layout $(MAKE) --no-print-directory -j$(JOBS) frame rules sticks sticks-report layout lef
 	scripts/stage extraction $(MAKE) --no-print-directory extract
 	scripts/stage unit-tests $(MAKE) --no-print-directory test
 	scripts/stage sign-off signoff run signoff/ilex.toml

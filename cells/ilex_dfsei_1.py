@@ -6,6 +6,9 @@ description = {
     "function": {"Q": "IQ"},
     "ff": {"clocked_on": "CLK", "next_state": "D"},
     "labels": ["h", "hr", "hb", "hbr", "x", "xr", "xb", "xbr", "clkb_a", "clkb_b"],
+    # Route the clock complements and the hold nodes before the other nets. Their wiring load sets
+    # clock-to-Q, and nets routed first take the shortest paths.
+    "route_first": ["clkb_a", "clkb_b", "hb", "h", "hr", "hbr"],
 }
 
 # finger width (um) of each row, fingers and gate length of every device group

@@ -178,8 +178,21 @@ work, and worked cases through them.
        the unrounded area.
      - medium
      - Each bound is rounded up to the next 0.01 um2 above its whole number of sites.
-     - ``signoff validate`` of the lock and sign-off check goals on every CI run. Six cells miss their
-       bound today, each under a pending row ``ilex:goals:CELL.area_um2``.
+     - ``signoff validate`` of the lock and sign-off check goals on every CI run. After the density
+       rework ilex_oai22_1 is exactly 7 sites (12.7008 um2 against 12.71) and passes. ilex_dfsei_1
+       misses its bound under the pending row ``ilex:goals:ilex_dfsei_1.area_um2``.
+   * - lane grid
+     - The layout step put every gate and every diffusion on lanes one Metal1 pitch apart, so any two
+       gates stood 0.68 um apart. ilex_dfsei_1 came to 60 sites for 46 transistors, where
+       sg13g2_dfrbp_1 needs 29 sites for 34.
+     - high
+     - Lane positions come from the kit's rules: gates on an uncontacted diffusion Gat_a + Gat_b apart,
+       on a contacted one Gat_a + 2 Cnt_f + Cnt_a, breaks at what Act_b and the contact enclosure need.
+       A device's fingers are placed one by one. A column opens to one Metal1 pitch from its contacts
+       where the router needs a track on its gate lane.
+     - ``tests/test_spacing.py`` (spacings measured on a drawn cell, a wider Cnt_f, the lower bound by
+       hand), the sticks report build/sticks/report.txt and sign-off check goals. The row marks a finding
+       of the density issue, not of the review.
    * - 16
      - One cell added later that fails characterisation would remove Liberty for every cell and stop CI
        before sign-off.

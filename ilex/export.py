@@ -139,7 +139,11 @@ def check_description(description, inputs, outputs, inner, path):
     unknown = [label for label in labels if label not in inner]
     if unknown:
         raise ExportError(f"{path}: labels {', '.join(unknown)} are not inner nets")
-    return labels
+    first = description.get("route_first", [])
+    unknown = [net for net in first if net not in inner | set(inputs) | set(outputs)]
+    if unknown:
+        raise ExportError(f"{path}: route_first names {', '.join(unknown)}, which are not nets of the cell")
+    return labels, first
 
 
 def length(value):
@@ -180,7 +184,7 @@ def export(cell, cdl_path, json_path, cells_dir="cells"):
     found = devices(module, path)
     inputs, outputs = port_order(module, path)
     ports = outputs + inputs + list(POWER)
-    labels = check_description(description, inputs, outputs, set(module.signals), path)
+    labels, first = check_description(description, inputs, outputs, set(module.signals), path)
     drive = re.search(r"_(\d+)$", cell)
     if not drive:
         raise ExportError(f"{path}: cell name {cell} has no drive suffix")
@@ -208,6 +212,7 @@ def export(cell, cdl_path, json_path, cells_dir="cells"):
         "function": description["function"],
         "transistors": len(found),
         "labels": labels,
+        "route_first": first,
     }
     if description["kind"] == "flipflop":
         record["ff"] = description["ff"]

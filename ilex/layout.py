@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ilex.layers import layer
-from ilex.route import ROWS, Geometry, Grid, InputError, read_frame, read_rules
+from ilex.geometry import Geometry
+from ilex.place import ROWS, Grid, InputError, read_frame, read_rules
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -49,7 +50,9 @@ class Drawing:
         self.grid = grid
         self.rules = grid.rules
         self.frame = grid.frame
-        described = grid.describe(sticks["grid"]["lanes"])
+        if "kinds" not in sticks["plan"]:
+            raise LayoutError("sticks have no lane descriptions; plan the sticks again")
+        described = grid.describe(grid.positions(sticks["plan"]["kinds"]))
         if described != sticks["grid"]:
             raise LayoutError("sticks were planned on another grid than these rules and frame give "
                               f"(sticks {sticks['grid']}, now {described})")
@@ -118,7 +121,11 @@ class Drawing:
                 if pads:
                     rects.append(bounds(pads))
             rects += [pieces[1] for pieces in bones if len(pieces) == 2]
-        self.activ = region(rects)
+        # Fill notches narrower than Act_b. Two pieces of one diffusion on either side of an empty gate lane,
+        # or a contact's activ beside the next finger, can face each other closer than that.
+        notch = (self.rules["Act_b"] - self.grid.step) // 2
+        self.activ = region(rects).sized(notch).sized(-notch).merged() + region(rects)
+        self.activ.merge()
         self.shapes("Activ", self.activ)
 
     def check_lengths(self, poly):
@@ -147,7 +154,7 @@ class Drawing:
         rects = []
         for keys in self.routes.values():
             for key in keys:
-                if key[0] in ("dc", "pc", "pcl", "pch"):
+                if key[0] in ("dc", "pc", "pcl", "pch", "pcw", "pce"):
                     rects += [rect for name, rect in self.geometry.footprint(key) if name == "cont"]
         self.shapes("Cont", rects)
 

@@ -1,7 +1,6 @@
 """Stick diagrams of cells"""
 import argparse
 import json
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,22 +8,28 @@ from pathlib import Path
 import networkx as nx
 
 from ilex import cdl
-from ilex.route import NMOS, PMOS, ROWS, Grid, InputError, RouteError, Router, read_frame, read_rules
+from ilex.place import NMOS, PMOS, ROWS, Grid, InputError, read_frame, read_rules
+from ilex.router import RouteError, Router
 
 SUPPLIES = {"VSS": NMOS, "VDD": PMOS}
 
 # search limits, by count
 BEAM = 120
-WIDENINGS = 8
+WIDENINGS = 12
 # tracks kept free of crossing nets for stubs and gate contacts
 SPARE_TRACKS = 3
 
 # clashes this close (in lanes) count as one place to widen, and a round widens at most this many places
 CLUSTER_LANES = 3
+CLUSTER_SPAN = 12
 WIDEN_PER_ROUND = 3
 
-# cells that may close nets with Metal2 straps, which their LEF declares as obstructions
-METAL2_CELLS = ("ilex_dfsei_1",)
+# cells that may close nets with Metal2 straps, which their LEF declares as obstructions, and why
+METAL2_CELLS = {
+    "ilex_dfsei_1": "on GatPoly and Metal1 alone the router closed this cell only at 83 sites (175 lanes, "
+                    "14 widenings), against 55 sites with them; every pin keeps a free Metal2 landing above "
+                    "its pad",
+}
 
 
 class SticksError(RuntimeError):
@@ -64,7 +69,7 @@ class Unit:
 # devices
 
 def fingers(subckt, grid):
-    """Every device split into fingers that fit its row, as (device, [Finger])."""
+    """Every finger of every device, each as (finger, [finger]), so that the order may part a device's fingers."""
     if subckt.others:
         raise SticksError(f"{subckt.name}: only MOS devices can be drawn, found {subckt.others[0][0]}")
     out = []
@@ -74,19 +79,21 @@ def fingers(subckt, grid):
         if device.bulk != ("VDD" if row == PMOS else "VSS"):
             raise SticksError(f"{subckt.name}: device {device.name} has bulk {device.bulk}")
         total = round(device.w * 1000)
-        count = max(device.ng, math.ceil(total / grid.max_width(row)))
+        count = device.ng
         width = total / count
+        if width > grid.max_width(row):
+            raise SticksError(f"{subckt.name}: device {device.name} has fingers of {width / 1000:g} um, wider than "
+                              f"the {grid.max_width(row) / 1000:g} um of the {row} row")
         step = grid.step
         if abs(width / step - round(width / step)) > 1e-6:
             raise SticksError(f"{subckt.name}: device {device.name} of w={device.w} um does not split into "
                               f"{count} fingers on the {step} nm grid")
         for copy in range(device.m):
-            chain = []
             for index in range(count):
                 source, drain = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
                 suffix = "" if count == 1 and device.m == 1 else f".{copy}.{index}"
-                chain.append(Finger(device.name + suffix, row, device.gate, source, drain, int(round(width)), length))
-            out.append((device, chain))
+                finger = Finger(device.name + suffix, row, device.gate, source, drain, int(round(width)), length)
+                out.append((finger, [finger]))
     return out
 
 
@@ -285,18 +292,16 @@ def lanes_of(columns, widened):
 
 
 def plan_of(grid, subckt, columns, lanes, labels):
-    """Gates, activ, diffusion lanes and the terminals of every net, on the grid."""
+    """Gates, activ, diffusion lanes and the terminals of every net, with lane positions from the rules."""
     r = grid.rules
-    offset = grid.offset(lanes)
-    x = lambda lane: grid.lane_x(lane, offset)
-    gates, activ, diff_lanes, diff_nets = [], [], [], []
     terminals = {}
+    # per row: net of every diffusion lane, its activ height, and its diffusion group
+    lane_nets, lane_heights, lane_groups, bars = {}, {}, {}, []
 
     def add(net, terminal):
         terminals.setdefault(net, []).append(terminal)
 
     for row in ROWS:
-        # net and span of every diffusion lane of the row
         lane_net, lane_spans = {}, {}
         for column in columns:
             finger = column[row]
@@ -311,13 +316,9 @@ def plan_of(grid, subckt, columns, lanes, labels):
                     raise SticksError(f"lane {lane} of the {row} row holds {lane_net[lane]} and {net}")
                 lane_net[lane] = net
                 lane_spans.setdefault(lane, []).append(span)
-            start, end = grid.activ_edges(x(g), finger["length"])
-            activ.append((start, span[0], end, span[1]))
-            left, right = grid.gate_edges(x(g), finger["length"])
-            rect = (left, span[0] - r["Gat_c"], right, span[1] + r["Gat_c"])
-            gates.append((finger["gate"], rect))
+            low, high = span[0] - r["Gat_c"], span[1] + r["Gat_c"]
             nodes = [(g, j) for j, y in enumerate(grid.tracks)
-                     if rect[1] <= y - r["Gat_a"] // 2 and y + r["Gat_a"] // 2 <= rect[3]]
+                     if low <= y - r["Gat_a"] // 2 and y + r["Gat_a"] // 2 <= high]
             add(finger["gate"], {"kind": "gate", "name": f"{finger['device']}.g", "nodes": nodes,
                                  "row": row, "split": split})
 
@@ -331,7 +332,7 @@ def plan_of(grid, subckt, columns, lanes, labels):
             else:
                 union = (min(low for low, _ in spans), max(high for _, high in spans))
                 lane_span[lane] = union
-                activ.append((x(lane) - grid.bar_half, union[0], x(lane) + grid.bar_half, union[1]))
+                bars.append((lane, union))
 
         # bridge equal nets across empty gate lanes where their gates share some height
         groups = []
@@ -345,21 +346,20 @@ def plan_of(grid, subckt, columns, lanes, labels):
                     groups[-1].append(lane)
                     continue
             groups.append([lane])
-        for group in groups:
+        for number, group in enumerate(groups):
             net = lane_net[group[0]]
             if len(group) > 1:
                 low = max(lane_span[lane][0] for lane in group)
                 high = min(lane_span[lane][1] for lane in group)
-                activ.append((x(group[0]), low, x(group[-1]), high))
                 for lane in range(group[0] + 2, group[-1], 2):
                     lane_span[lane] = (low, high)
                     lane_net[lane] = net
                 group = list(range(group[0], group[-1] + 1, 2))
             for lane in group:
-                low, high = lane_span[lane]
-                diff_lanes.append((lane, row, [low, high]))
-                diff_nets.append((lane, row, net))
+                lane_groups[(lane, row)] = number
             add(net, {"kind": "diff", "name": f"{row}.{group[0]}", "row": row, "lanes": group})
+        lane_nets[row] = lane_net
+        lane_heights[row] = lane_span
 
     # which nets to route, with their rails, pins and labels
     nets = {}
@@ -378,18 +378,88 @@ def plan_of(grid, subckt, columns, lanes, labels):
     missing = [port for port in ports if port not in terminals]
     if missing:
         raise SticksError(f"{subckt.name}: port {', '.join(missing)} reaches no device")
-    return {"lanes": lanes, "gates": gates, "activ": activ, "diff_lanes": diff_lanes,
+
+    # lane positions from the rules: a diffusion that a route reaches, or that ends a row, has room for a contact
+    contacted = {(lane, terminal["row"]) for items in nets.values() for terminal in items
+                 if terminal["kind"] == "diff" for lane in terminal["lanes"]}
+    by_lane = {column["lane"]: column for column in columns}
+    descriptions = []
+    for lane in range(lanes):
+        column = by_lane.get(lane)
+        if column is not None:
+            rows = [row for row in ROWS if column[row]]
+            left = max(grid.halves(column[row]["length"])[0] for row in rows)
+            right = max(grid.halves(column[row]["length"])[1] for row in rows)
+            # The two gates of a split column cannot both reach a contact in the channel at the least
+            # spacing, so the column stays open: its contacts then sit one pitch from the gate.
+            split = len(rows) == 2 and column[PMOS]["gate"] != column[NMOS]["gate"]
+            descriptions.append({"kind": "gate", "rows": set(rows), "left": left, "right": right,
+                                 "open": bool(column.get("open")) or split, "split": split})
+            continue
+        rows = {}
+        for row in ROWS:
+            if lane not in lane_nets[row]:
+                continue
+            beside = [lane - 1 in by_lane and by_lane[lane - 1][row] is not None,
+                      lane + 1 in by_lane and by_lane[lane + 1][row] is not None]
+            if (lane, row) in contacted or beside.count(True) == 1:
+                room = "contact" if grid.contact_fits(lane_heights[row][lane]) else "dogbone"
+            else:
+                room = "none"
+            rows[row] = {"group": lane_groups[(lane, row)], "room": room}
+        descriptions.append({"kind": "diffusion", "rows": rows} if rows else {"kind": "free"})
+    relative = grid.positions(descriptions)
+    xs = [x + grid.offset(relative) for x in relative]
+
+    # gates, the activ of each finger, bars and bridges
+    gates, activ, diff_lanes, diff_nets = [], [], [], []
+    for row in ROWS:
+        for column in columns:
+            finger = column[row]
+            if finger is None:
+                continue
+            g = column["lane"]
+            span = finger["span"]
+            left, right = grid.gate_edges(xs[g], finger["length"])
+            gates.append((finger["gate"], (left, span[0] - r["Gat_c"], right, span[1] + r["Gat_c"])))
+            reach = [grid.activ_half if descriptions[lane]["rows"][row]["room"] != "none" else 0
+                     for lane in (g - 1, g + 1)]
+            activ.append((min(xs[g - 1] - reach[0], left - r["Act_c"]), span[0],
+                          max(xs[g + 1] + reach[1], right + r["Act_c"]), span[1]))
+        for lane, net in sorted(lane_nets[row].items()):
+            low, high = lane_heights[row][lane]
+            diff_lanes.append((lane, row, [low, high]))
+            diff_nets.append((lane, row, net))
+            nxt = lane + 2
+            if lane_nets[row].get(nxt) == net and lane_groups.get((nxt, row)) == lane_groups[(lane, row)]:
+                shared = (max(low, lane_heights[row][nxt][0]), min(high, lane_heights[row][nxt][1]))
+                activ.append((xs[lane], shared[0], xs[nxt], shared[1]))
+    for lane, union in bars:
+        activ.append((xs[lane] - grid.bar_half, union[0], xs[lane] + grid.bar_half, union[1]))
+
+    kinds = [dict(lane, rows=sorted(lane["rows"])) if lane["kind"] == "gate" else lane for lane in descriptions]
+    return {"lanes": lanes, "xs": xs, "relative": relative, "width": grid.width(relative), "kinds": kinds,
+            "rooms": [{row: value["room"] for row, value in lane["rows"].items()} if lane["kind"] == "diffusion"
+                      else {} for lane in descriptions],
+            "gates": gates, "activ": activ, "diff_lanes": diff_lanes,
             "diff_nets": diff_nets, "nets": nets, "metal2": subckt.name in METAL2_CELLS}
 
 
-def route_order(nets):
+def route_order(nets, first=()):
+    """Supplies, then the nets FIRST, then the rest with the most terminals first."""
     supplies = [net for net in ("VSS", "VDD") if net in nets]
-    others = sorted((net for net in nets if net not in SUPPLIES), key=lambda n: (-len(nets[n]), n))
+    others = sorted((net for net in nets if net not in SUPPLIES), key=lambda n: (n not in first, -len(nets[n]), n))
     return supplies + others
 
 
-def widen_at(columns, conflicts):
-    """Column boundaries where an empty lane pair relieves the clashing elements: one per cluster of clashes."""
+def widen_at(columns, conflicts, tried=None):
+    """Column boundaries where widening relieves the clashing elements, one for each cluster of clashes,
+    with the cluster's first and last lane.
+
+    Each cluster takes a boundary that earlier rounds TRIED no more often than the others nearby, inner
+    boundaries before the cell's edges, and then the one nearest its middle.
+    """
+    tried = tried or {}
     lanes = sorted({key[1] for key in conflicts})
     clusters = []
     for lane in lanes:
@@ -397,15 +467,27 @@ def widen_at(columns, conflicts):
             clusters[-1].append(lane)
         else:
             clusters.append([lane])
-    clusters.sort(key=lambda cluster: (-len(cluster), cluster[0]))
+    # a long cluster is widened in pieces, so that a cell crowded from end to end widens all along
+    pieces = []
+    for cluster in clusters:
+        while cluster:
+            piece = [lane for lane in cluster if lane < cluster[0] + CLUSTER_SPAN]
+            pieces.append(piece)
+            cluster = cluster[len(piece):]
+    clusters = sorted(pieces, key=lambda cluster: (-len(cluster), cluster[0]))
+
+    def lane_of(k):
+        return columns[k]["lane"] - 1 if k < len(columns) else columns[-1]["lane"] + 1
+
     boundaries = []
     for cluster in clusters[:WIDEN_PER_ROUND]:
         middle = cluster[len(cluster) // 2]
-        index = min(range(len(columns) + 1),
-                    key=lambda k: (abs((columns[k]["lane"] - 1 if k < len(columns) else columns[-1]["lane"] + 1)
-                                       - middle), k))
-        if index not in boundaries:
-            boundaries.append(index)
+        near = [k for k in range(len(columns) + 1) if cluster[0] - 2 <= lane_of(k) <= cluster[-1] + 2]
+        if not near:
+            near = [min(range(len(columns) + 1), key=lambda k: (abs(lane_of(k) - middle), k))]
+        index = min(near, key=lambda k: (tried.get(k, 0), k in (0, len(columns)), abs(lane_of(k) - middle), k))
+        if index not in [boundary for boundary, _ in boundaries]:
+            boundaries.append((index, (cluster[0], cluster[-1])))
     return boundaries
 
 
@@ -432,18 +514,68 @@ def splits_for_contacts(subckt, plan, router, columns):
     return sorted(splits)
 
 
-def build(subckt, grid, labels=()):
-    """Sticks of SUBCKT: columns in order, and every net routed on the grid."""
+def lower_bound(units, grid):
+    """Least width that the fingers and the fewest breaks allow, as (sites, columns, breaks).
+
+    Every column holds at most one finger of each row, every diffusion between two columns is taken as
+    uncontacted (Gat_b between the gates) and every break as wide as the rules make it.
+    """
+    lengths = {row: sorted((finger.length for unit in units for finger in unit.chains.get(row, [])), reverse=True)
+               for row in ROWS}
+    columns = max(len(lengths[row]) for row in ROWS)
+    breaks = max(max(0, trails_bound(units, row) - 1) for row in ROWS if lengths[row])
+    longest = max(ROWS, key=lambda row: (sum(lengths[row]), len(lengths[row])))
+    sizes = lengths[longest] + [grid.rules["Gat_a"]] * (columns - len(lengths[longest]))
+    row = longest
+    contact = {"kind": "diffusion", "rows": {row: {"group": 0, "room": "contact"}}}
+    lanes = []
+    for index, length in enumerate(sizes):
+        left, right = grid.halves(length)
+        if index == 0:
+            lanes.append(contact)
+        elif index <= breaks:
+            lanes += [dict(contact, rows={row: {"group": 2 * index - 1, "room": "contact"}}), {"kind": "free"},
+                      dict(contact, rows={row: {"group": 2 * index, "room": "contact"}})]
+        else:
+            lanes.append({"kind": "diffusion", "rows": {row: {"group": 2 * index, "room": "none"}}})
+        lanes.append({"kind": "gate", "rows": {row}, "left": left, "right": right})
+    lanes.append(dict(contact, rows={row: {"group": 2 * len(sizes), "room": "contact"}}))
+    width = grid.width(grid.positions(lanes))
+    return width // grid.frame["site"], columns, breaks
+
+
+def density(subckt, grid, units, width):
+    """Width in sites, transistors, sites per transistor and the lower bound, for the report."""
+    transistors = sum(device.m for device in subckt.devices)
+    sites = width // grid.frame["site"]
+    bound, columns, breaks = lower_bound(units, grid)
+    return {"sites": sites, "width": width, "transistors": transistors,
+            "sites_per_transistor": round(sites / transistors, 2),
+            "bound": {"sites": bound, "columns": columns, "breaks": breaks}}
+
+
+def build(subckt, grid, labels=(), first=()):
+    """Sticks of SUBCKT: columns in order, and every net routed on the grid, the nets FIRST before the others."""
     units = pair(fingers(subckt, grid))
     # take the fewest gaps unless that order crosses more nets than the tracks can carry
+    print(f"ilex.sticks: {subckt.name}: ordering {len(units)} units, beam {BEAM}", file=sys.stderr)
     sequence, counts, steps = order(units)
     if counts["widest_cut"] > len(grid.tracks) - SPARE_TRACKS:
+        print(f"ilex.sticks: {subckt.name}: {counts['widest_cut']} nets cross one boundary, ordering again for "
+              f"the narrowest cut", file=sys.stderr)
         sequence, counts, more = order(units, weigh_cut=True)
         steps += more
+    print(f"ilex.sticks: {subckt.name}: ordered in {steps} steps, {counts['gaps']} gaps, widest cut "
+          f"{counts['widest_cut']}", file=sys.stderr)
     columns = columns_of(units, sequence)
+    # A cell whose order crosses more nets at one boundary than the tracks carry starts with every column
+    # open, because it will need a Metal1 track on every gate lane.
+    crowded = counts["widest_cut"] > len(grid.tracks) - SPARE_TRACKS
+    for column in columns:
+        column["open"] = crowded
 
-    # route, widening where the nets clash
-    widened = {}
+    # route, widening where the nets clash: first open the columns there, then add empty lane pairs
+    widened, tried = {}, {}
     attempts = []
     conflicts = set()
     for attempt in range(WIDENINGS + 1):
@@ -458,15 +590,21 @@ def build(subckt, grid, labels=()):
             for index in splits:
                 widened[index] = widened.get(index, 0) + 1
             continue
-        done = router.run(route_order(plan["nets"]))
+        done = router.run(route_order(plan["nets"], first))
         attempts.append({"lanes": lanes, "rounds": router.iterations, "clean": done})
         print(f"ilex.sticks: {subckt.name} with {lanes} lanes: "
               f"{'routed' if done else 'clashes'} after {router.iterations} rounds", file=sys.stderr)
         if done:
             break
         conflicts = router.last_conflicts
-        for index in widen_at(columns, conflicts):
-            widened[index] = widened.get(index, 0) + 1
+        for index, (low, high) in widen_at(columns, conflicts, tried):
+            tried[index] = tried.get(index, 0) + 1
+            # open the closed columns of the clash, else add a lane pair at the boundary
+            closed = [k for k, column in enumerate(columns) if low <= column["lane"] <= high and not column.get("open")]
+            for k in closed:
+                columns[k]["open"] = True
+            if not closed:
+                widened[index] = widened.get(index, 0) + 1
     else:
         raise RouteError(f"{subckt.name}: routing still clashes after {WIDENINGS} widenings "
                          f"(elements {sorted(conflicts)[:6]})")
@@ -474,10 +612,11 @@ def build(subckt, grid, labels=()):
     pairs = list(zip(columns, columns[1:]))
     return {
         "cell": subckt.name,
+        "density": density(subckt, grid, units, plan["width"]),
         "generator": "ilex.sticks",
         "ports": list(subckt.ports),
         "labels": sorted(set(labels)),
-        "grid": grid.describe(lanes),
+        "grid": grid.describe(plan["relative"]),
         "columns": columns,
         "cut": {"widest": counts["widest_cut"], "summed": counts["summed_cut"]},
         "breaks": {"gaps": counts["gaps"], "total": counts["breaks"],
@@ -486,7 +625,8 @@ def build(subckt, grid, labels=()):
         "trail_bounds": {row: trails_bound(units, row) for row in ROWS},
         "order_steps": steps,
         "routing": attempts,
-        "plan": {name: plan[name] for name in ("gates", "activ", "diff_lanes", "diff_nets", "metal2")},
+        "plan": {name: plan[name] for name in ("xs", "width", "kinds", "rooms", "gates", "activ", "diff_lanes",
+                                                "diff_nets", "metal2")},
         "routes": {net: sorted(list(element) for element in router.routes[net]) for net in sorted(router.routes)},
     }
 
@@ -498,9 +638,15 @@ def breaks_between(left, right, row):
 
 def text(sticks, least=None):
     """A review print of the columns and routes; gates longer than LEAST (nm) show their length."""
-    lines = [f"{sticks['cell']}: {len(sticks['columns'])} columns, {sticks['grid']['lanes']} lanes, "
-             f"width {sticks['grid']['width'] / 1000:.2f} um, gaps {sticks['breaks']['gaps']}, "
+    figures = sticks["density"]
+    lines = [f"{sticks['cell']}: {figures['sites']} sites ({figures['width'] / 1000:.2f} um), "
+             f"{figures['transistors']} transistors, {figures['sites_per_transistor']:.2f} sites per transistor, "
+             f"gaps {sticks['breaks']['gaps']}, at least {figures['bound']['sites']} sites from "
+             f"{figures['bound']['columns']} columns and {figures['bound']['breaks']} breaks",
+             f"{len(sticks['columns'])} columns, {sticks['grid']['lanes']} lanes, "
              f"breaks pmos {sticks['breaks']['pmos']} nmos {sticks['breaks']['nmos']}"]
+    if sticks["plan"].get("metal2"):
+        lines.append(f"Metal2 straps allowed: {METAL2_CELLS[sticks['cell']]}")
     for row in (PMOS, NMOS):
         cells = []
         for column in sticks["columns"]:
@@ -526,8 +672,8 @@ def text(sticks, least=None):
     return "\n".join(lines) + "\n"
 
 
-def cell_labels(cdl_path, explicit):
-    """Inner nets to label: from the cell JSON beside build/cdl, if there is one."""
+def cell_file(cdl_path, explicit):
+    """Inner nets to label and nets to route first, from the cell JSON beside build/cdl if there is one."""
     if explicit:
         path = Path(explicit)
         if not path.is_file():
@@ -535,29 +681,64 @@ def cell_labels(cdl_path, explicit):
     else:
         path = Path(cdl_path).parent.parent / "cells" / (Path(cdl_path).stem + ".json")
         if not path.is_file():
-            return []
+            return [], []
     try:
-        return list(json.loads(path.read_text()).get("labels", []))
+        record = json.loads(path.read_text())
     except ValueError as error:
         raise SticksError(f"cell file {path} is not valid JSON: {error}") from None
+    return list(record.get("labels", [])), list(record.get("route_first", []))
+
+
+def report(paths):
+    """One line for each planned cell: sites, transistors, sites per transistor, gaps and the lower bound."""
+    lines = ["cell              sites  transistors  sites/transistor  gaps  lower bound (sites)"]
+    for path in paths:
+        try:
+            sticks = json.loads(Path(path).read_text())
+            figures, gaps = sticks["density"], sticks["breaks"]["gaps"]
+            lines.append(f"{sticks['cell']:<17} {figures['sites']:>5}  {figures['transistors']:>11}  "
+                         f"{figures['sites_per_transistor']:>16.2f}  {gaps:>4}  {figures['bound']['sites']:>19}")
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise SticksError(f"sticks file {path} cannot be reported: {error!r}") from None
+    return "\n".join(lines) + "\n"
+
+
+def report_main(argv):
+    parser = argparse.ArgumentParser(prog="python -m ilex.sticks report", description="Tabulate planned cells.")
+    parser.add_argument("sticks", nargs="+", help="sticks JSON files")
+    parser.add_argument("--out", required=True, help="report to write")
+    args = parser.parse_args(argv)
+    try:
+        table = report(args.sticks)
+    except SticksError as error:
+        print(f"ilex.sticks: error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(table)
+    print(table, end="")
+    return 0
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["report"]:
+        return report_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ilex.sticks", description="Plan a cell as sticks.")
     parser.add_argument("cdl", help="CDL netlist of the cell")
     parser.add_argument("--out", required=True, help="sticks JSON to write")
     parser.add_argument("--text", help="review print to write")
     parser.add_argument("--rules", default="build/kit/rules.json")
     parser.add_argument("--frame", default="build/kit/frame.json")
-    parser.add_argument("--cell-json", help="cell JSON with the labels (default: build/cells/CELL.json)")
+    parser.add_argument("--cell-json", help="cell JSON with the labels and the nets to route first "
+                                             "(default: build/cells/CELL.json)")
     args = parser.parse_args(argv)
     try:
         rules = read_rules(args.rules)
         frame = read_frame(args.frame)
         grid = Grid(rules, frame)
         subckt = cdl.read(args.cdl)
-        labels = cell_labels(args.cdl, args.cell_json)
-        sticks = build(subckt, grid, labels)
+        labels, first = cell_file(args.cdl, args.cell_json)
+        sticks = build(subckt, grid, labels, first)
     except (cdl.CdlError, InputError, SticksError, RouteError) as error:
         print(f"ilex.sticks: error: {error}", file=sys.stderr)
         return 1

@@ -151,3 +151,21 @@ def test_missing_cell_file_fails(tmp_path):
     result = export("ilex_nothere_1", tmp_path, cells=tmp_path)
     print(result.stderr.strip())
     assert result.returncode != 0 and str(tmp_path / "ilex_nothere_1.py") in result.stderr
+
+
+@pytest.mark.parametrize("key, says", [("labels", "labels nowhere are not inner nets"),
+                                       ("route_first", "route_first names nowhere, which are not nets of the cell")])
+def test_description_naming_a_missing_net_stops(tmp_path, key, says):
+    path = write_inverter(tmp_path, description=dict(GOOD, **{key: ["nowhere"]}))
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert str(path) in result.stderr and says in result.stderr
+
+
+def test_route_first_reaches_the_cell_json(tmp_path):
+    write_inverter(tmp_path, description=dict(GOOD, route_first=["Y", "mid"]))
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "ilex_testinv_1.json").read_text())
+    assert record["route_first"] == ["Y", "mid"]

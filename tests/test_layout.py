@@ -8,7 +8,7 @@ import pytest
 
 from ilex import cdl, layout, sticks
 from ilex.layers import layer
-from ilex.route import read_frame
+from ilex.place import read_frame
 
 CASES = Path(__file__).parent / "cases" / "layout"
 CELLS = ["ilex_try_inv_1", "ilex_try_nand2_1", "ilex_try_latch_1"]

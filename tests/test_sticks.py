@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ilex import cdl, sticks
-from ilex.route import NMOS, PMOS, Grid, InputError, read_frame, read_rules
+from ilex.place import NMOS, PMOS, Grid, InputError, read_frame, read_rules
 
 CASES = Path(__file__).parent / "cases"
 
@@ -40,13 +40,18 @@ def test_common_path_has_no_gap(grid, name, folder):
     assert result["breaks"][NMOS] == 0
 
 
-def test_transmission_gate_column_is_split(grid):
+def test_transmission_gate_column_is_split_and_open(grid):
+    # The two gates of a split column cannot both reach a contact in the channel at the least spacing,
+    # so a split column stays open, one Metal1 pitch from the contacts beside it.
     result = plan(grid, "ilex_try_latch_1", "layout")
     split = [column for column in result["columns"]
              if column[PMOS] and column[NMOS] and column[PMOS]["gate"] != column[NMOS]["gate"]]
     assert {(column[PMOS]["gate"], column[NMOS]["gate"]) for column in split} == {("gb", "GATE"), ("GATE", "gb")}
     for column in split:
-        lane_x = grid.lane_x(column["lane"], result["grid"]["offset"])
+        kind = result["plan"]["kinds"][column["lane"]]
+        print(f"split column at lane {column['lane']}: {kind}")
+        assert kind["open"] and kind["split"]
+        lane_x = result["grid"]["xs"][column["lane"]]
         rects = sorted(rect for net, rect in result["plan"]["gates"] if rect[0] < lane_x < rect[2])
         assert len(rects) == 2, "a split column has two gate rectangles"
         (low, high) = rects
@@ -138,23 +143,27 @@ def test_long_gates_are_planned_their_length(grid, name):
     fingers = [column[row] for column in result["columns"] for row in (NMOS, PMOS) if column[row]]
     assert {finger["length"] for finger in fingers} == {260}
     for column in result["columns"]:
-        lane_x = grid.lane_x(column["lane"], result["grid"]["offset"])
+        lane_x = result["grid"]["xs"][column["lane"]]
         for net, rect in result["plan"]["gates"]:
             if rect[0] < lane_x < rect[2]:
                 assert rect[2] - rect[0] == 260
 
 
-def test_shared_diffusion_with_no_room_for_a_contact_splits(grid):
-    # The narrow long MN1 and the wide long MN2 share VSS. On every track a contact's activ on that lane comes
-    # within Gat_d of one endcap or the other, so an empty lane pair parts the two gates.
+def test_diffusion_beside_narrow_long_gates_has_room_for_a_dogbone(grid):
+    # The narrow long MN1 and the wide long MN2 share VSS. No contact fits inside 0.15 um of activ, so the
+    # lane stands far enough from both gates for a contact's activ to keep Gat_d from their endcaps.
     result = plan(grid, "ilex_try_celem_inv_long")
-    first, last = result["routing"][0], result["routing"][-1]
-    print(f"split before column {first.get('split')}, routed with {last['lanes']} lanes")
-    assert first.get("split") and last["clean"]
-    for index in first["split"]:
-        left, right = result["columns"][index - 1], result["columns"][index]
-        assert right["lane"] - left["lane"] == 4
-        assert {left[NMOS]["right"], right[NMOS]["left"]} == {"VSS"}
+    r = grid.rules
+    xs = result["grid"]["xs"]
+    assert result["routing"][-1]["clean"]
+    narrow = next(column for column in result["columns"] if column[NMOS] and column[NMOS]["device"] == "MN1")
+    lane = next(lane for lane in (narrow["lane"] - 1, narrow["lane"] + 1)
+                if (lane, NMOS, "VSS") in {tuple(item) for item in result["plan"]["diff_nets"]})
+    assert result["plan"]["rooms"][lane][NMOS] == "dogbone"
+    left, right = grid.gate_edges(xs[narrow["lane"]], narrow[NMOS]["length"])
+    gap = xs[lane] - right if narrow["lane"] < lane else left - xs[lane]
+    print(f"MN1 to its VSS lane: {gap} nm")
+    assert gap >= r["Gat_d"] + grid.activ_half
 
 
 def test_length_past_the_lanes_stops(kit_files, tmp_path, capsys):
@@ -187,3 +196,12 @@ def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, 
     for words in says:
         assert words in error
     assert not (tmp_path / "out.json").exists()
+
+
+@pytest.mark.parametrize("first, expected", [((), ["VSS", "VDD", "many", "few"]),
+                                             (("few",), ["VSS", "VDD", "few", "many"])])
+def test_route_order_puts_the_named_nets_first(first, expected):
+    nets = {"few": [1, 2], "many": [1, 2, 3], "VDD": [1, 2], "VSS": [1, 2]}
+    order = sticks.route_order(nets, first)
+    print(f"first {first}: {order}")
+    assert order == expected

@@ -7,19 +7,25 @@ MACRO ilex_aoi222_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ilex_aoi222_1 0 0 ;
-  SIZE 5.28 BY 3.78 ;
+  SIZE 4.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.2805 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.9584 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.115 0.78 3.79 0.94 ;
-        RECT 0.115 0.7 0.405 1.02 ;
-        RECT 0.81 2.14 1.07 2.3 ;
-        RECT 0.86 0.78 1.02 2.3 ;
+        RECT 1.825 0.78 3.055 0.94 ;
+        RECT 0.805 1.12 1.985 1.28 ;
+        RECT 0.23 0.78 0.965 0.94 ;
+        RECT 0.755 2.48 1.475 2.64 ;
+        RECT 1.315 1.8 1.73 1.96 ;
+        RECT 0.23 0.7 0.52 1.02 ;
+        RECT 1.315 1.8 1.475 2.64 ;
+        RECT 1.57 1.12 1.73 1.96 ;
+        RECT 0.805 0.78 0.965 1.28 ;
+        RECT 1.825 0.78 1.985 1.28 ;
     END
   END Y
   PIN A1
@@ -29,7 +35,7 @@ MACRO ilex_aoi222_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.855 1.38 4.145 1.7 ;
+        RECT 3.035 1.38 3.325 1.7 ;
     END
   END A1
   PIN A2
@@ -39,7 +45,7 @@ MACRO ilex_aoi222_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.535 1.38 4.825 1.7 ;
+        RECT 3.545 1.38 3.835 1.7 ;
     END
   END A2
   PIN B1
@@ -49,7 +55,7 @@ MACRO ilex_aoi222_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.175 1.38 3.465 1.7 ;
+        RECT 2.525 1.38 2.815 1.7 ;
     END
   END B1
   PIN B2
@@ -59,7 +65,7 @@ MACRO ilex_aoi222_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.38 2.785 1.7 ;
+        RECT 2.015 1.72 2.305 2.04 ;
     END
   END B2
   PIN C1
@@ -69,8 +75,7 @@ MACRO ilex_aoi222_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.115 1.41 0.68 1.67 ;
-        RECT 0.115 1.38 0.405 1.7 ;
+        RECT 0.23 1.38 0.52 1.7 ;
     END
   END C1
   PIN C2
@@ -80,8 +85,9 @@ MACRO ilex_aoi222_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.2 1.41 1.765 1.67 ;
-        RECT 1.475 1.38 1.765 1.7 ;
+        RECT 0.805 1.46 1.27 1.62 ;
+        RECT 0.74 1.72 1.03 2.04 ;
+        RECT 0.805 1.46 1.03 2.04 ;
     END
   END C2
   PIN VDD
@@ -91,9 +97,9 @@ MACRO ilex_aoi222_1
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.28 4 ;
-        RECT 4.21 3.16 4.47 3.32 ;
-        RECT 4.26 2.77 4.42 4 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 3.305 2.82 3.565 2.98 ;
+        RECT 3.355 2.82 3.515 4 ;
     END
   END VDD
   PIN VSS
@@ -103,22 +109,20 @@ MACRO ilex_aoi222_1
     NETEXPR "VSS VSS!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
-        RECT 1.49 0.44 1.75 0.6 ;
-        RECT 4.89 0.44 5.15 0.6 ;
-        RECT 4.94 -0.22 5.1 0.99 ;
-        RECT 1.54 -0.22 1.7 0.6 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 1.265 0.78 1.525 0.94 ;
+        RECT 3.815 0.78 4.075 0.94 ;
+        RECT 1.315 -0.22 1.475 0.94 ;
+        RECT 3.865 -0.22 4.025 0.94 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.17 2.14 5.15 2.3 ;
-      RECT 0.18 2.48 3.11 2.64 ;
-      RECT 3.58 2.09 3.74 3.03 ;
-      RECT 4.94 2.14 5.1 3.03 ;
-      RECT 0.18 2.43 0.34 3.03 ;
-      RECT 1.54 2.48 1.7 3.03 ;
-      RECT 2.9 2.48 3.06 3.03 ;
+      RECT 1.775 2.48 4.075 2.64 ;
+      RECT 0.295 2.82 2.545 2.98 ;
+      RECT 0.295 2.43 0.455 3.03 ;
+      RECT 2.845 2.43 3.005 3.03 ;
+      RECT 3.865 2.48 4.025 3.03 ;
   END
 END ilex_aoi222_1
 

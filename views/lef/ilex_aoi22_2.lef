@@ -7,23 +7,24 @@ MACRO ilex_aoi22_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ilex_aoi22_2 0 0 ;
-  SIZE 8.16 BY 3.78 ;
+  SIZE 5.28 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.082 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.6346 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.89 2.14 6.2 2.3 ;
-        RECT 6.04 1.12 7.27 1.28 ;
-        RECT 0.94 1.12 1.44 1.33 ;
-        RECT 1.215 1.38 1.505 1.7 ;
-        RECT 1.215 1.12 1.44 1.7 ;
-        RECT 1.28 1.12 1.44 2.3 ;
-        RECT 6.04 1.12 6.2 2.3 ;
-        RECT 0.94 1.07 1.1 1.33 ;
+        RECT 2.73 2.48 4.64 2.64 ;
+        RECT 1.32 0.78 2.89 0.94 ;
+        RECT 2.73 1.12 4.08 1.28 ;
+        RECT 1.71 2.14 2.89 2.3 ;
+        RECT 1.645 1.72 1.935 2.04 ;
+        RECT 3.87 0.78 4.13 0.94 ;
+        RECT 1.71 1.72 1.935 2.3 ;
+        RECT 3.87 0.78 4.08 1.28 ;
+        RECT 2.73 0.78 2.89 2.64 ;
     END
   END Y
   PIN A1
@@ -33,7 +34,7 @@ MACRO ilex_aoi22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.655 1.72 6.945 2.04 ;
+        RECT 0.965 1.72 1.255 2.04 ;
     END
   END A1
   PIN A2
@@ -43,7 +44,10 @@ MACRO ilex_aoi22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.615 1.38 4.905 1.7 ;
+        RECT 0.435 1.12 2.55 1.28 ;
+        RECT 0.37 1.38 0.66 1.7 ;
+        RECT 0.435 1.12 0.66 1.7 ;
+        RECT 2.39 1.12 2.55 1.74 ;
     END
   END A2
   PIN B1
@@ -53,9 +57,9 @@ MACRO ilex_aoi22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 1.46 0.76 1.7 ;
-        RECT 0.195 1.38 0.485 1.7 ;
-        RECT 0.6 1.46 0.76 1.74 ;
+        RECT 4.175 1.46 4.655 1.7 ;
+        RECT 4.365 1.38 4.655 1.7 ;
+        RECT 4.175 1.46 4.335 1.74 ;
     END
   END B1
   PIN B2
@@ -65,7 +69,12 @@ MACRO ilex_aoi22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.575 1.38 2.865 1.7 ;
+        RECT 3.41 2.14 5.1 2.3 ;
+        RECT 3.07 1.72 3.635 1.96 ;
+        RECT 3.345 1.72 3.635 2.04 ;
+        RECT 3.41 1.72 3.635 2.3 ;
+        RECT 4.94 1.75 5.1 2.3 ;
+        RECT 3.07 1.68 3.23 1.96 ;
     END
   END B2
   PIN VDD
@@ -75,13 +84,11 @@ MACRO ilex_aoi22_2
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 8.16 4 ;
-        RECT 4.29 3.16 4.55 3.32 ;
-        RECT 5.65 3.16 5.91 3.32 ;
-        RECT 7.69 3.16 7.95 3.32 ;
-        RECT 7.74 2.43 7.9 4 ;
-        RECT 4.34 3.16 4.5 4 ;
-        RECT 5.7 3.16 5.86 4 ;
+        RECT 0 3.56 5.28 4 ;
+        RECT 0.64 2.82 0.9 2.98 ;
+        RECT 2 3.16 2.26 3.32 ;
+        RECT 0.69 2.82 0.85 4 ;
+        RECT 2.05 3.16 2.21 4 ;
     END
   END VDD
   PIN VSS
@@ -91,30 +98,29 @@ MACRO ilex_aoi22_2
     NETEXPR "VSS VSS!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 8.16 0.22 ;
-        RECT 4.34 0.78 5.91 0.94 ;
-        RECT 2.25 0.44 2.51 0.6 ;
-        RECT 3.61 0.44 3.87 0.6 ;
-        RECT 3.66 -0.22 3.82 0.99 ;
-        RECT 4.34 -0.22 4.5 0.94 ;
-        RECT 2.3 -0.22 2.46 0.6 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0.13 0.78 0.39 0.94 ;
+        RECT 2.68 0.44 2.94 0.6 ;
+        RECT 4.89 0.78 5.15 0.94 ;
+        RECT 0.18 -0.22 0.34 0.94 ;
+        RECT 4.94 -0.22 5.1 0.94 ;
+        RECT 2.73 -0.22 2.89 0.6 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.26 2.48 7.27 2.64 ;
-      RECT 4.97 0.44 7.95 0.6 ;
-      RECT 0.21 0.44 1.83 0.6 ;
-      RECT 1.62 0.78 3.19 0.94 ;
-      RECT 1.62 0.44 1.83 0.94 ;
-      RECT 0.26 2.43 0.42 3.03 ;
-      RECT 0.26 0.44 0.42 0.99 ;
-      RECT 1.62 0.44 1.78 0.99 ;
-      RECT 1.62 2.48 1.78 3.03 ;
-      RECT 3.66 2.48 3.82 3.03 ;
-      RECT 5.02 2.48 5.18 3.03 ;
-      RECT 7.06 2.48 7.22 3.03 ;
-      RECT 7.74 0.44 7.9 0.99 ;
+      RECT 2.39 2.82 5.15 2.98 ;
+      RECT 0.18 2.48 2.55 2.64 ;
+      RECT 0.69 0.44 2.26 0.6 ;
+      RECT 3.41 0.44 4.59 0.6 ;
+      RECT 0.64 0.78 0.9 0.94 ;
+      RECT 3.36 0.78 3.62 0.94 ;
+      RECT 0.69 0.44 0.9 0.94 ;
+      RECT 3.41 0.44 3.62 0.94 ;
+      RECT 0.18 2.43 0.34 3.03 ;
+      RECT 1.37 2.48 1.53 3.03 ;
+      RECT 4.43 0.44 4.59 0.99 ;
+      RECT 2.39 2.48 2.55 2.98 ;
   END
 END ilex_aoi22_2
 

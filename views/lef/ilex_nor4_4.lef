@@ -7,21 +7,23 @@ MACRO ilex_nor4_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ilex_nor4_4 0 0 ;
-  SIZE 9.6 BY 3.78 ;
+  SIZE 8.64 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.064 LAYER Metal1 ;
+    ANTENNADIFFAREA 2.055 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.29 0.78 3.925 0.94 ;
-        RECT 2.29 2.14 3.91 2.3 ;
-        RECT 2.34 1.46 2.84 1.62 ;
-        RECT 3.635 0.7 3.925 1.02 ;
-        RECT 2.34 1.46 2.5 2.3 ;
-        RECT 2.68 0.78 2.84 1.62 ;
+        RECT 2.235 0.78 3.87 0.94 ;
+        RECT 2.235 2.14 3.805 2.3 ;
+        RECT 2.285 1.46 2.785 1.62 ;
+        RECT 3.58 0.7 3.87 1.02 ;
+        RECT 3.595 2.48 3.855 2.64 ;
+        RECT 3.595 2.14 3.805 2.64 ;
+        RECT 2.285 1.46 2.445 2.3 ;
+        RECT 2.625 0.78 2.785 1.62 ;
     END
   END Y
   PIN A
@@ -31,9 +33,9 @@ MACRO ilex_nor4_4
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.675 1.46 6.24 1.7 ;
-        RECT 5.675 1.38 5.965 1.7 ;
-        RECT 6.08 1.46 6.24 1.74 ;
+        RECT 1.265 1.46 1.83 1.7 ;
+        RECT 1.54 1.38 1.83 1.7 ;
+        RECT 1.265 1.46 1.425 1.74 ;
     END
   END A
   PIN B
@@ -43,8 +45,10 @@ MACRO ilex_nor4_4
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.1 1.41 7.665 1.67 ;
-        RECT 7.375 1.38 7.665 1.7 ;
+        RECT 0.585 1.8 1.085 2.01 ;
+        RECT 0.86 2.06 1.15 2.38 ;
+        RECT 0.86 1.8 1.085 2.38 ;
+        RECT 0.585 1.75 0.745 2.01 ;
     END
   END B
   PIN C
@@ -54,9 +58,10 @@ MACRO ilex_nor4_4
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.32 1.46 1.885 1.7 ;
-        RECT 1.595 1.38 1.885 1.7 ;
-        RECT 1.32 1.46 1.48 1.74 ;
+        RECT 7.045 1.8 7.545 2.01 ;
+        RECT 6.98 2.06 7.27 2.38 ;
+        RECT 7.045 1.8 7.27 2.38 ;
+        RECT 7.385 1.75 7.545 2.01 ;
     END
   END C
   PIN D
@@ -66,10 +71,7 @@ MACRO ilex_nor4_4
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.64 1.8 1.14 2.01 ;
-        RECT 0.915 2.06 1.205 2.38 ;
-        RECT 0.915 1.8 1.14 2.38 ;
-        RECT 0.64 1.75 0.8 2.01 ;
+        RECT 8.17 1.38 8.46 1.7 ;
     END
   END D
   PIN VDD
@@ -79,19 +81,17 @@ MACRO ilex_nor4_4
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 9.6 4 ;
-        RECT 1.61 3.16 1.87 3.32 ;
-        RECT 2.97 3.16 3.23 3.32 ;
-        RECT 4.33 3.16 4.59 3.32 ;
-        RECT 5.69 3.16 5.95 3.32 ;
-        RECT 7.73 3.16 7.99 3.32 ;
-        RECT 9.09 3.16 9.35 3.32 ;
-        RECT 9.14 2.43 9.3 4 ;
-        RECT 5.74 2.77 5.9 4 ;
-        RECT 1.66 3.16 1.82 4 ;
-        RECT 3.02 3.16 3.18 4 ;
-        RECT 4.38 3.16 4.54 4 ;
-        RECT 7.78 3.16 7.94 4 ;
+        RECT 0 3.56 8.64 4 ;
+        RECT 1.555 3.16 1.815 3.32 ;
+        RECT 2.915 3.16 3.175 3.32 ;
+        RECT 4.275 3.16 4.535 3.32 ;
+        RECT 5.635 3.16 5.895 3.32 ;
+        RECT 6.995 3.16 7.255 3.32 ;
+        RECT 7.045 2.77 7.205 4 ;
+        RECT 1.605 3.16 1.765 4 ;
+        RECT 2.965 3.16 3.125 4 ;
+        RECT 4.325 3.16 4.485 4 ;
+        RECT 5.685 3.16 5.845 4 ;
     END
   END VDD
   PIN VSS
@@ -101,49 +101,49 @@ MACRO ilex_nor4_4
     NETEXPR "VSS VSS!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
-        RECT 0.25 0.44 0.51 0.6 ;
-        RECT 1.61 0.44 1.87 0.6 ;
-        RECT 2.97 0.44 3.23 0.6 ;
-        RECT 4.33 0.44 4.59 0.6 ;
-        RECT 5.69 0.44 5.95 0.6 ;
-        RECT 7.05 0.44 7.31 0.6 ;
-        RECT 1.66 -0.22 1.82 0.99 ;
-        RECT 0.3 -0.22 0.46 0.6 ;
-        RECT 3.02 -0.22 3.18 0.6 ;
-        RECT 4.38 -0.22 4.54 0.6 ;
-        RECT 5.74 -0.22 5.9 0.6 ;
-        RECT 7.1 -0.22 7.26 0.6 ;
+        RECT 0 -0.22 8.64 0.22 ;
+        RECT 0.195 0.44 0.455 0.6 ;
+        RECT 1.555 0.44 1.815 0.6 ;
+        RECT 2.915 0.44 3.175 0.6 ;
+        RECT 4.275 0.44 4.535 0.6 ;
+        RECT 6.995 0.44 7.255 0.6 ;
+        RECT 8.185 0.78 8.445 0.94 ;
+        RECT 1.605 -0.22 1.765 0.99 ;
+        RECT 4.325 -0.22 4.485 0.99 ;
+        RECT 8.235 -0.22 8.395 0.94 ;
+        RECT 0.245 -0.22 0.405 0.6 ;
+        RECT 2.965 -0.22 3.125 0.6 ;
+        RECT 7.045 -0.22 7.205 0.6 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 5.01 0.78 9.35 0.94 ;
-      RECT 1.66 2.48 4.54 2.64 ;
-      RECT 6.42 2.48 8.67 2.64 ;
-      RECT 0.25 2.82 1.82 2.98 ;
-      RECT 5.01 2.14 6.58 2.3 ;
-      RECT 6.76 2.14 8.28 2.3 ;
-      RECT 0.3 1.12 1.19 1.28 ;
-      RECT 4.38 1.12 5.22 1.28 ;
-      RECT 4.04 1.41 4.54 1.62 ;
-      RECT 4.38 1.8 4.88 1.96 ;
-      RECT 6.42 1.8 6.92 1.96 ;
-      RECT 6.37 1.12 6.63 1.28 ;
-      RECT 8.41 1.12 8.67 1.28 ;
-      RECT 5.06 1.12 5.22 3.03 ;
-      RECT 8.46 1.12 8.62 3.03 ;
-      RECT 0.3 1.12 0.46 2.98 ;
-      RECT 4.38 1.8 4.54 2.64 ;
-      RECT 6.42 1.12 6.58 1.96 ;
-      RECT 0.98 0.73 1.14 1.28 ;
-      RECT 8.12 1.75 8.28 2.3 ;
-      RECT 1.66 2.48 1.82 2.98 ;
-      RECT 4.38 1.12 4.54 1.62 ;
-      RECT 6.42 2.14 6.58 2.64 ;
-      RECT 6.76 1.8 6.92 2.3 ;
-      RECT 4.72 1.68 4.88 1.96 ;
-      RECT 4.04 1.41 4.2 1.67 ;
+      RECT 0.195 2.82 4.485 2.98 ;
+      RECT 5.005 0.78 7.935 0.94 ;
+      RECT 4.955 0.44 6.575 0.6 ;
+      RECT 4.325 2.48 5.845 2.64 ;
+      RECT 3.85 1.8 4.825 1.96 ;
+      RECT 0.245 1.12 1.135 1.28 ;
+      RECT 4.665 2.14 5.505 2.3 ;
+      RECT 5.345 1.12 6.185 1.28 ;
+      RECT 7.725 2.48 8.445 2.64 ;
+      RECT 6.025 2.09 6.525 2.3 ;
+      RECT 4.665 1.12 5.165 1.28 ;
+      RECT 4.615 1.46 4.875 1.62 ;
+      RECT 6.655 1.46 6.915 1.62 ;
+      RECT 4.665 1.12 4.875 1.62 ;
+      RECT 0.245 1.12 0.405 2.98 ;
+      RECT 7.725 0.78 7.885 2.64 ;
+      RECT 5.345 1.12 5.505 2.3 ;
+      RECT 5.685 1.46 5.845 2.64 ;
+      RECT 6.025 1.12 6.185 2.3 ;
+      RECT 6.365 2.09 6.525 3.03 ;
+      RECT 6.705 0.78 6.865 1.62 ;
+      RECT 0.925 0.73 1.085 1.28 ;
+      RECT 8.235 2.48 8.395 3.03 ;
+      RECT 4.325 2.48 4.485 2.98 ;
+      RECT 4.665 1.8 4.825 2.3 ;
+      RECT 5.005 0.78 5.165 1.28 ;
   END
 END ilex_nor4_4
 

@@ -7,19 +7,20 @@ MACRO ilex_oai22_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ilex_oai22_1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 3.36 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.041 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.0536 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.37 2.14 3.26 2.3 ;
-        RECT 3.035 1.04 3.325 1.36 ;
-        RECT 3.1 1.04 3.26 2.3 ;
-        RECT 2.42 2.14 2.58 3.03 ;
+        RECT 1.465 2.48 2.355 2.64 ;
+        RECT 1.96 1.04 2.25 1.36 ;
+        RECT 1.975 0.78 2.235 1.36 ;
+        RECT 2.195 1.12 2.355 2.64 ;
+        RECT 1.515 2.48 1.675 3.03 ;
     END
   END Y
   PIN A1
@@ -29,12 +30,7 @@ MACRO ilex_oai22_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.72 1.12 2.24 1.28 ;
-        RECT 0.315 0.78 0.88 1.02 ;
-        RECT 0.315 0.7 0.605 1.02 ;
-        RECT 2.03 1.46 2.29 1.62 ;
-        RECT 2.03 1.12 2.24 1.62 ;
-        RECT 0.72 0.78 0.88 1.28 ;
+        RECT 1.11 1.72 1.4 2.04 ;
     END
   END A1
   PIN A2
@@ -44,9 +40,7 @@ MACRO ilex_oai22_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.06 1.46 1.61 1.62 ;
-        RECT 0.995 1.72 1.285 2.04 ;
-        RECT 1.06 1.46 1.285 2.04 ;
+        RECT 0.515 1.72 0.805 2.04 ;
     END
   END A2
   PIN B1
@@ -56,10 +50,7 @@ MACRO ilex_oai22_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.74 1.8 2.92 1.96 ;
-        RECT 1.675 2.06 1.965 2.38 ;
-        RECT 1.74 1.8 1.965 2.38 ;
-        RECT 2.76 1.68 2.92 1.96 ;
+        RECT 1.705 1.72 1.995 2.04 ;
     END
   END B1
   PIN B2
@@ -69,8 +60,7 @@ MACRO ilex_oai22_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.44 1.75 4.005 2.01 ;
-        RECT 3.715 1.72 4.005 2.04 ;
+        RECT 2.555 1.38 2.845 1.7 ;
     END
   END B2
   PIN VDD
@@ -80,11 +70,11 @@ MACRO ilex_oai22_1
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
-        RECT 1.01 3.16 1.27 3.32 ;
-        RECT 3.73 3.16 3.99 3.32 ;
-        RECT 1.06 2.43 1.22 4 ;
-        RECT 3.78 2.43 3.94 4 ;
+        RECT 0 3.56 3.36 4 ;
+        RECT 0.275 2.82 0.535 2.98 ;
+        RECT 2.825 2.82 3.085 2.98 ;
+        RECT 0.325 2.43 0.485 4 ;
+        RECT 2.875 2.43 3.035 4 ;
     END
   END VDD
   PIN VSS
@@ -94,20 +84,20 @@ MACRO ilex_oai22_1
     NETEXPR "VSS VSS!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
-        RECT 1.69 0.44 1.95 0.6 ;
-        RECT 1.74 -0.22 1.9 0.6 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0.785 0.78 1.045 0.94 ;
+        RECT 0.835 -0.22 0.995 0.94 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.37 0.44 3.99 0.6 ;
-      RECT 1.06 0.78 2.58 0.94 ;
-      RECT 1.01 0.44 1.27 0.6 ;
-      RECT 1.06 0.44 1.27 0.94 ;
-      RECT 2.37 0.44 2.58 0.94 ;
-      RECT 2.42 0.44 2.58 0.99 ;
-      RECT 3.78 0.44 3.94 0.99 ;
+      RECT 0.325 1.12 1.675 1.28 ;
+      RECT 1.515 0.44 2.78 0.6 ;
+      RECT 2.62 0.78 3.085 0.94 ;
+      RECT 1.465 0.78 1.675 1.28 ;
+      RECT 1.515 0.44 1.725 0.94 ;
+      RECT 0.325 0.73 0.485 1.28 ;
+      RECT 2.62 0.44 2.78 0.94 ;
   END
 END ilex_oai22_1
 

@@ -7,26 +7,20 @@ MACRO ilex_oai22_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ilex_oai22_2 0 0 ;
-  SIZE 8.16 BY 3.78 ;
+  SIZE 6.24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.073 LAYER Metal1 ;
+    ANTENNADIFFAREA 2.3712 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.32 1.12 6.2 1.28 ;
-        RECT 1.96 0.78 3.48 0.94 ;
-        RECT 6.04 2.14 7.27 2.3 ;
-        RECT 0.94 1.12 2.12 1.28 ;
-        RECT 0.94 1.07 1.505 1.33 ;
-        RECT 0.89 2.14 1.44 2.3 ;
-        RECT 1.215 1.04 1.505 1.36 ;
-        RECT 1.28 1.04 1.44 2.3 ;
-        RECT 6.04 1.12 6.2 2.3 ;
-        RECT 1.96 0.78 2.12 1.28 ;
-        RECT 3.32 0.78 3.48 1.28 ;
+        RECT 1.63 2.48 4.44 2.64 ;
+        RECT 3.04 1.12 5.12 1.28 ;
+        RECT 3.655 1.04 3.945 1.36 ;
+        RECT 3.67 0.78 3.93 1.36 ;
+        RECT 3.04 1.12 3.2 2.64 ;
     END
   END Y
   PIN A1
@@ -36,7 +30,8 @@ MACRO ilex_oai22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.655 1.38 6.945 1.7 ;
+        RECT 1.035 1.46 2.245 1.62 ;
+        RECT 1.955 1.38 2.245 1.7 ;
     END
   END A1
   PIN A2
@@ -46,7 +41,10 @@ MACRO ilex_oai22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.615 1.72 4.905 2.04 ;
+        RECT 0.575 2.14 2.86 2.3 ;
+        RECT 0.51 1.72 0.8 2.04 ;
+        RECT 0.575 1.72 0.8 2.3 ;
+        RECT 2.7 1.68 2.86 2.3 ;
     END
   END A2
   PIN B1
@@ -56,9 +54,9 @@ MACRO ilex_oai22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.195 1.46 0.76 1.7 ;
-        RECT 0.195 1.38 0.485 1.7 ;
-        RECT 0.6 1.46 0.76 1.74 ;
+        RECT 4.57 1.8 5.07 1.96 ;
+        RECT 4.845 2.06 5.135 2.38 ;
+        RECT 4.845 1.8 5.07 2.38 ;
     END
   END B1
   PIN B2
@@ -68,7 +66,12 @@ MACRO ilex_oai22_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.575 1.38 2.865 1.7 ;
+        RECT 4.23 1.46 5.665 1.62 ;
+        RECT 3.38 1.8 4.39 1.96 ;
+        RECT 3.38 1.75 3.945 2.01 ;
+        RECT 3.655 1.72 3.945 2.04 ;
+        RECT 4.23 1.46 4.39 1.96 ;
+        RECT 5.505 1.41 5.665 1.67 ;
     END
   END B2
   PIN VDD
@@ -78,13 +81,13 @@ MACRO ilex_oai22_2
     NETEXPR "VDD VDD!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 8.16 4 ;
-        RECT 2.25 3.16 2.51 3.32 ;
-        RECT 3.61 3.16 3.87 3.32 ;
-        RECT 5.65 3.16 5.91 3.32 ;
-        RECT 3.66 2.43 3.82 4 ;
-        RECT 2.3 3.16 2.46 4 ;
-        RECT 5.7 3.16 5.86 4 ;
+        RECT 0 3.56 6.24 4 ;
+        RECT 0.27 2.82 0.53 2.98 ;
+        RECT 2.99 3.16 3.25 3.32 ;
+        RECT 5.71 2.82 5.97 2.98 ;
+        RECT 5.76 2.43 5.92 4 ;
+        RECT 0.32 2.82 0.48 4 ;
+        RECT 3.04 3.16 3.2 4 ;
     END
   END VDD
   PIN VSS
@@ -94,31 +97,26 @@ MACRO ilex_oai22_2
     NETEXPR "VSS VSS!" ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 8.16 0.22 ;
-        RECT 6.33 0.78 7.9 0.94 ;
-        RECT 4.29 0.44 4.55 0.6 ;
-        RECT 7.69 0.44 7.95 0.6 ;
-        RECT 7.69 0.44 7.9 0.94 ;
-        RECT 7.74 -0.22 7.9 0.99 ;
-        RECT 4.34 -0.22 4.5 0.6 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0.78 0.78 1.04 0.94 ;
+        RECT 2.31 0.44 2.57 0.6 ;
+        RECT 0.83 -0.22 0.99 0.94 ;
+        RECT 2.36 -0.22 2.52 0.6 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.21 0.44 3.87 0.6 ;
-      RECT 4.97 2.48 7.95 2.64 ;
-      RECT 0.26 2.48 3.19 2.64 ;
-      RECT 5.02 0.44 7.27 0.6 ;
-      RECT 3.66 0.78 5.23 0.94 ;
-      RECT 3.66 0.44 3.87 0.94 ;
-      RECT 5.02 0.44 5.23 0.94 ;
-      RECT 0.26 2.43 0.42 3.03 ;
-      RECT 0.26 0.44 0.42 0.99 ;
-      RECT 1.62 2.48 1.78 3.03 ;
-      RECT 2.98 2.48 3.14 3.03 ;
-      RECT 5.02 2.48 5.18 3.03 ;
-      RECT 6.38 2.48 6.54 3.03 ;
-      RECT 7.74 2.48 7.9 3.03 ;
+      RECT 1.29 0.78 3.25 0.94 ;
+      RECT 4.18 0.78 5.97 0.94 ;
+      RECT 0.83 2.82 2.57 2.98 ;
+      RECT 3.67 2.82 5.12 2.98 ;
+      RECT 3.04 0.44 4.39 0.6 ;
+      RECT 0.32 1.12 1.5 1.28 ;
+      RECT 1.29 0.78 1.5 1.28 ;
+      RECT 3.04 0.44 3.25 0.94 ;
+      RECT 4.18 0.44 4.39 0.94 ;
+      RECT 0.32 0.73 0.48 1.28 ;
+      RECT 0.83 2.77 0.99 3.03 ;
   END
 END ilex_oai22_2
 

@@ -11,19 +11,22 @@ and a datasheet. No kit cell is copied.
 
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 61 | drawn, no Liberty yet |
-| ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 17 | drawn, no Liberty yet |
-| ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 28 | drawn, no Liberty yet |
-| ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 9 | drawn, no Liberty yet |
-| ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)), drive 2 | 17 | drawn, no Liberty yet |
-| ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2), drive 1 | 11 | drawn, no Liberty yet |
-| ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 20 | drawn, no Liberty yet |
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 60 | drawn, no Liberty yet |
+| ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 11 | drawn, no Liberty yet |
+| ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 20 | drawn, no Liberty yet |
+| ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 7 | drawn, no Liberty yet |
+| ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)), drive 2 | 13 | drawn, no Liberty yet |
+| ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2), drive 1 | 9 | drawn, no Liberty yet |
+| ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 18 | drawn, no Liberty yet |
+
+The widths are those of `make layout` on the commit that spaced gates by the kit's rules
+(build/sticks/report.txt, written by `make sticks-report`).
 
 Every drawn cell passes the kit's DRC, LVS, extraction, the LEF check, abutment with the kit's cells and
 with each other, originality and the logic check against its Verilog model in `signoff run`. The widths
-come from `make layout` and are compared with the kit's cells in doc/cells.md. The flip-flop's
-clock-to-Q is at most 1.47 times that of sg13g2_dfrbp_1 at both corners (the speed bench of `signoff
-run`, doc/hardening_notes.md).
+are compared with the kit's cells in doc/cells.md. The flip-flop's clock-to-Q is at most 1.45 times that
+of sg13g2_dfrbp_1 at both corners (the speed bench of `signoff run` on the same commit,
+doc/hardening_notes.md).
 
 The list of what is not met yet is signoff/pending. It names every failing sign-off item and, under
 `roadmap:` keys, every planned cell, study and planted fault that is not built.
@@ -39,7 +42,7 @@ make check      # the same stages, then the unit tests and the sign-off, each st
 ```
 
 `make library` creates two venvs. `.venv` holds the flow's own packages (klayout, networkx,
-liberty-parser, pytest). `.venv-hdl21` holds Hdl21 and ihp-hdl21, which pin their own pydantic. Every
+numpy, liberty-parser, pytest). `.venv-hdl21` holds Hdl21 and ihp-hdl21, which pin their own pydantic. Every
 step writes under `build/`, so you can rerun one step alone (`make layout`, `make lef`). When you mean to
 commit new views, `make views` copies the built CDL, LEF and Verilog into `views/`. The sign-off compares the
 committed views with freshly built ones, so a stale view fails.

@@ -166,7 +166,7 @@ copy of the project with the candidate's SIZES table (`scripts/dfsei_sizing --sh
 
 Every device is one finger unless the table says otherwise. A single finger is at most 0.84 um (NMOS)
 or 1.20 um (PMOS), because a wider finger leaves no Metal1 track between the rows for a gate contact in
-today's layout step. The keepers of h and hr have L = 0.26 um in every candidate except the first
+the layout step of that commit. The keepers of h and hr have L = 0.26 um in every candidate except the first
 sizes, because a shorter keeper fights the write of a 1 longer. The estimated width at the kit's
 density is the finger count times 29/34 sites, the ratio of sg13g2_dfrbp_1 (29 sites for 34
 transistors), rounded up.
@@ -197,10 +197,17 @@ Wider hb PMOS devices slow the write of a 1 for the same reason. c_hb_nmos_two w
 The master settling time (D to xb) grew from 151 ps to 159 ps at the typical corner and from 253 ps to
 263 ps at the slow corner for a rising D, so setup will grow by about that much.
 
-The area bound of the density rework is 40 sites. At the kit's density only the 46-finger sizings fit
-it, and they miss the speed row by a wide margin. The chosen 52 fingers come to about 45 sites at that
-density, so ilex:goals:ilex_dfsei_1.area_um2 stays open after the density rework unless the layout beats
-the kit's density. A faster, larger flip-flop would be a cell of its own.
+The area bound is 40 sites. At the kit's density only the 46-finger sizings fit it, and they miss the
+speed row by a wide margin. The chosen 52 fingers come to about 45 sites at that density. Once gates were
+spaced by the kit's rules the cell came to 60 sites (from 61), with clock-to-Q 1.446 and 1.435 times that
+of sg13g2_dfrbp_1 at the typical and slow corners (312/289 ps rise/fall at the typical corner, `signoff
+run` on that commit), so ilex:goals:ilex_dfsei_1.area_um2 stays open. A faster, larger flip-flop would be
+a cell of its own.
+
+The layout step routes clkb_a, clkb_b, hb, h, hr and hbr before the other nets (route_first in the cell
+file), because nets routed first take the shortest paths. In a trial layout of the same change with
+every net in the usual order, the cell came to 59 sites and the ratio to 1.588 and 1.597 at the two
+corners, just inside the row's 1.6.
 
 ### Model runs
 

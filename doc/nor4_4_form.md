@@ -40,8 +40,9 @@ buffered cell can come out narrower, because its stages can share their edges.
 | nor4_buffered_nand2_2 | 12 | 20 | sg13g2_nor2_1 twice, sg13g2_nand2_2 (6 sites), sg13g2_inv_4 |
 | sg13g2_nor4_2 | 8 | 12, its real width | itself |
 
-The area bound of ilex_nor4_4 is 26 sites, so every form fits it. The chosen form, drawn by `make layout`,
-is 20 sites wide (9.60 um, 12 gate columns and one diffusion gap), as the estimate gave.
+The area bound of ilex_nor4_4 is 26 sites, so every form fits it. The chosen form came out 20 sites wide
+on the first layout step (9.60 um, 12 gate columns and one diffusion gap), as the estimate gave. With
+gates spaced by the kit's rules it is 18 sites (8.64 um, 12 gate columns and no gap).
 
 ## Running the study
 
