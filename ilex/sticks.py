@@ -26,9 +26,9 @@ WIDEN_PER_ROUND = 3
 
 # cells that may close nets with Metal2 straps, which their LEF declares as obstructions, and why
 METAL2_CELLS = {
-    "ilex_dfsei_1": "on GatPoly and Metal1 alone the router closed this cell only at 83 sites (175 lanes, "
-                    "14 widenings), against 55 sites with them; every pin keeps a free Metal2 landing above "
-                    "its pad",
+    "ilex_dfsei_1": "on GatPoly and Metal1 alone the router still clashed after 20 widenings (187 lanes) in a "
+                    "trial, where with the straps it closes the cell at 60 sites; every pin keeps a free Metal2 "
+                    "landing above its pad",
 }
 
 
@@ -98,7 +98,7 @@ def fingers(subckt, grid):
 
 
 def gate_length(subckt, device, grid):
-    """DEVICE's gate length in nm, between the kit's least and the longest that the lanes hold."""
+    """DEVICE's gate length in nm, between the kit's least and the longest that the layout step draws."""
     least, longest, step = grid.rules["Gat_a"], grid.longest_gate, grid.step
     length = device.l * 1000
     if abs(length - round(length)) > 1e-6 or round(length) % step:
@@ -106,7 +106,7 @@ def gate_length(subckt, device, grid):
     elif round(length) < least:
         problem = f"shorter than the kit's least gate length {least / 1000:g} um"
     elif round(length) > longest:
-        problem = f"longer than the {longest / 1000:g} um that fits the lane grid"
+        problem = f"longer than the {longest / 1000:g} um that the dogbone and neck shapes were worked out for"
     else:
         return int(round(length))
     raise SticksError(f"{subckt.name}: device {device.name} has l={device.l:g} um, {problem} (lengths from "

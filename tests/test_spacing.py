@@ -132,7 +132,7 @@ def test_larger_cnt_f_moves_only_the_contacted_spacing(drawn, drawn_wider_cnt_f,
     # three columns, and one break as each row needs two trails: 1.33 + 0.31 + 0.71 = 2.35 um, so 5 sites
     ("ilex_try_inv3_1", "sticks", 5),
 ])
-def test_lower_bound_by_hand(kit_rules, kit_files, tmp_path, name, folder, sites):
+def test_lower_bound_from_the_rule_values(kit_rules, kit_files, tmp_path, name, folder, sites):
     r = kit_rules
     grid = Grid(r, read_frame(kit_files[1]))
     contact_to_gate = r["Cnt_a"] // 2 + r["Cnt_f"]
@@ -141,14 +141,14 @@ def test_lower_bound_by_hand(kit_rules, kit_files, tmp_path, name, folder, sites
         # a third column, and a break in place of an uncontacted diffusion
         width += r["Gat_a"] + r["Gat_b"]
         width += 2 * contact_to_gate + 2 * grid.activ_half + r["Act_b"] - r["Gat_b"]
-    by_hand = -(-width // grid.frame["site"])
+    worked_out = -(-width // grid.frame["site"])
     out = tmp_path / f"{name}.json"
     assert sticks.main([str(CASES / folder / f"{name}.cdl"), "--out", str(out),
                         "--rules", str(kit_files[0]), "--frame", str(kit_files[1])]) == 0
     assert sticks.main(["report", str(out), "--out", str(tmp_path / "report.txt")]) == 0
     printed = (tmp_path / "report.txt").read_text().splitlines()[1].split()
-    print(f"{name}: {width} nm by hand, {by_hand} sites; report {printed}")
-    assert by_hand == sites
+    print(f"{name}: {width} nm from the rule values, {worked_out} sites; report {printed}")
+    assert worked_out == sites
     assert int(printed[-1]) == sites
 
 
@@ -158,20 +158,6 @@ def test_garbled_sticks_file_stops_the_report(tmp_path, capsys):
     assert sticks.main(["report", str(broken), "--out", str(tmp_path / "report.txt")]) == 1
     assert "broken.json" in capsys.readouterr().err
     assert not (tmp_path / "report.txt").exists()
-
-
-def test_device_wider_than_the_row_stops(kit_files, tmp_path, capsys):
-    text = (CASES / "layout" / "ilex_try_nand2_1.cdl").read_text().replace(
-        "MN1 Y B net1 VSS sg13_lv_nmos m=1 w=740.00n", "MN1 Y B net1 VSS sg13_lv_nmos m=1 w=2.00u")
-    source = tmp_path / "ilex_try_nand2_1.cdl"
-    source.write_text(text)
-    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
-                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
-    error = capsys.readouterr().err
-    print(error)
-    assert code == 1
-    assert "device MN1 has fingers of 2 um, wider than the" in error
-    assert not (tmp_path / "out.json").exists()
 
 
 @pytest.mark.parametrize("rule", ["Cnt_f", "Gat_b", "Act_b"])

@@ -177,6 +177,18 @@ def test_length_past_the_lanes_stops(kit_files, tmp_path, capsys):
     assert not (tmp_path / "out.json").exists()
 
 
+def refused(kit_files, tmp_path, capsys, text, name):
+    """Exit code and message of the sticks step on netlist TEXT, which must write nothing."""
+    source = tmp_path / f"{name}.cdl"
+    source.write_text(text)
+    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
+    error = capsys.readouterr().err
+    print(error)
+    assert not (tmp_path / "out.json").exists()
+    return code, error
+
+
 @pytest.mark.parametrize("length, says", [
     ("262.00n", ["device MN0 has l=0.262 um, off the 5 nm grid", "from 0.13 um to 0.3 um"]),
     ("120.00n", ["device MN0 has l=0.12 um, shorter than the kit's least gate length 0.13 um",
@@ -186,16 +198,18 @@ def test_length_past_the_lanes_stops(kit_files, tmp_path, capsys):
 ])
 def test_length_that_cannot_be_drawn_stops(kit_files, tmp_path, capsys, length, says):
     text = (CASES / "sticks" / "ilex_try_inv_long.cdl").read_text().replace("l=260.00n", f"l={length}")
-    source = tmp_path / "ilex_try_inv_long.cdl"
-    source.write_text(text)
-    code = sticks.main([str(source), "--out", str(tmp_path / "out.json"),
-                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1])])
-    error = capsys.readouterr().err
-    print(error)
+    code, error = refused(kit_files, tmp_path, capsys, text, "ilex_try_inv_long")
     assert code == 1
     for words in says:
         assert words in error
-    assert not (tmp_path / "out.json").exists()
+
+
+def test_device_wider_than_the_row_stops(kit_files, tmp_path, capsys):
+    text = (CASES / "layout" / "ilex_try_nand2_1.cdl").read_text().replace(
+        "MN1 Y B net1 VSS sg13_lv_nmos m=1 w=740.00n", "MN1 Y B net1 VSS sg13_lv_nmos m=1 w=2.00u")
+    code, error = refused(kit_files, tmp_path, capsys, text, "ilex_try_nand2_1")
+    assert code == 1
+    assert "device MN1 has fingers of 2 um, wider than the" in error
 
 
 @pytest.mark.parametrize("first, expected", [((), ["VSS", "VDD", "many", "few"]),

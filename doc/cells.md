@@ -25,12 +25,14 @@ uncontacted, so no layout of that netlist can be narrower.
 | ilex_nor4_4 | 14, buffered form | 18 | 20 | 10 | 26 | twice sg13g2_nor4_2 (24) | sg13g2_nor4_1 and sg13g2_buf_4 (6 + 8 = 14) |
 
 Every combinational cell meets its bound. ilex_dfsei_1 does not, and its miss is the pending row
-`ilex:goals:ilex_dfsei_1.area_um2`. Its order crosses more nets at one column boundary than the cell has
-Metal1 tracks, so the layout step opens every column to one Metal1 pitch from its contacts (a Metal1
-track on every gate lane) and widens where the router still clashes. Its clock complements and hold
-nodes are routed first, which keeps clock-to-Q at 1.45 times that of sg13g2_dfrbp_1. The cell also keeps its Metal2
-straps, because on GatPoly and Metal1 alone the router closed it only at 83 sites. The 52 fingers that the
-clock-to-Q row needs would come to about 45 sites even at the kit's density.
+`ilex:goals:ilex_dfsei_1.area_um2`. Its order crosses 7 nets at one column boundary, more than the 6
+Metal1 tracks that the layout step leaves for crossing nets. The layout step therefore opens every column
+to one Metal1 pitch from its contacts, so that Metal1 can run on every gate lane, and widens where the
+router still clashes. Its clock complements and hold nodes are routed first, which keeps clock-to-Q at
+1.45 times that of sg13g2_dfrbp_1. The cell also keeps its Metal2 straps, because on GatPoly and Metal1
+alone the router still clashed after 20 widenings (187 lanes) in a trial run. Every pin keeps a free
+Metal2 landing above its pad. The 52 fingers that the clock-to-Q row needs would come to about 45 sites
+even at the kit's density.
 
 Note that the compositions are one to two stages slower than a single complex gate, so they are not
 equal choices. The choice of the buffered form for ilex_nor4_4 is described in "ilex_nor4_4 form".
