@@ -174,7 +174,7 @@ class Router(Geometry):
         pairs = [(layer, layer, space, self.other_conflicts) for layer, space in
                  (("M1", r["M1_b"]), ("poly", r["Gat_b"]), ("M2", r["Mn_b"]), ("via", r["V1_b"]))]
         pairs += [("M2", "access", r["Mn_b"], self.other_conflicts), ("poly", "added", r["Gat_d"], self.any_conflicts),
-                  ("gate cont", "activ", r["Cnt_e"], self.any_conflicts)]
+                  ("gate cont", "activ", r["Cnt_e"], self.any_conflicts), ("cont", "cont", r["Cnt_b"], self.any_conflicts)]
         for layer, other_layer, space, table in pairs:
             for key, other_key in close_pairs(shapes.get(layer, []), shapes.get(other_layer, []), space):
                 table[key].add(other_key)
@@ -304,17 +304,15 @@ class Router(Geometry):
             cost = self.entry_cost(entry, net)
             if cost is not None:
                 goal[state].append((cost, index, entry))
-        points = sorted({(state[1], state[2]) for state in goal})
-        known = {}
+        # the estimate of every lane and track (rails included), from the nearest target
+        points = numpy.array(sorted({(state[1], state[2]) for state in goal}) or [(0, 0)])
+        lanes = numpy.arange(self.lanes)[:, None, None]
+        tracks = numpy.arange(-1, self.ntracks + 1)[None, :, None]
+        table = (numpy.abs(lanes - points[:, 0]) + numpy.abs(tracks - points[:, 1])).min(axis=2)
+        table = (table if goal else table * 0).astype(float).tolist()
 
         def estimate(state):
-            point = (state[1], state[2])
-            value = known.get(point)
-            if value is None:
-                value = float(min((abs(lane - point[0]) + abs(track - point[1]) for lane, track in points),
-                                  default=0))
-                known[point] = value
-            return value
+            return table[state[1]][state[2] + 1]
 
         heap, best, parent = [], {}, {}
         for state, (cost, entry) in sorted(sources.items()):

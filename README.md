@@ -11,7 +11,7 @@ and a datasheet. No kit cell is copied.
 
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 60 | drawn, no Liberty yet |
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 53 | drawn, no Liberty yet |
 | ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 11 | drawn, no Liberty yet |
 | ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 20 | drawn, no Liberty yet |
 | ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 7 | drawn, no Liberty yet |
@@ -24,7 +24,7 @@ The widths are those of `make layout` on the commit that spaced gates by the kit
 
 Every drawn cell passes the kit's DRC, LVS, extraction, the LEF check, abutment with the kit's cells and
 with each other, originality and the logic check against its Verilog model in `signoff run`. The widths
-are compared with the kit's cells in doc/cells.md. The flip-flop's clock-to-Q is at most 1.45 times that
+are compared with the kit's cells in doc/cells.md. The flip-flop's clock-to-Q is at most 1.38 times that
 of sg13g2_dfrbp_1 at both corners (the speed bench of `signoff run` on the same commit,
 doc/hardening_notes.md).
 

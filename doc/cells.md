@@ -16,7 +16,7 @@ uncontacted, so no layout of that netlist can be narrower.
 
 | Cell | Transistors | Width (sites) | Before the rework (sites) | Lower bound (sites) | Bound (sites) | Kit cell of the same class (sites) | Kit composition it replaces (sites) |
 |---|---|---|---|---|---|---|---|
-| ilex_dfsei_1 | 46, 52 fingers | 60 | 61 | 28 | 40 | sg13g2_dfrbp_1, 34 transistors (29) | none, the kit has no upset-immune flip-flop |
+| ilex_dfsei_1 | 46, 52 fingers | 53 | 61 | 28 | 40 | sg13g2_dfrbp_1, 34 transistors (29) | none, the kit has no upset-immune flip-flop |
 | ilex_aoi22_2 | 8, two fingers each | 11 | 17 | 7 | 13 | sg13g2_nor4_2 (12) | sg13g2_a22oi_1 and sg13g2_buf_2 (6 + 5 = 11) |
 | ilex_aoi22_4 | 8, four fingers each | 20 | 28 | 12 | 26 | twice sg13g2_nor4_2 (24) | sg13g2_a22oi_1 and sg13g2_buf_4 (6 + 8 = 14) |
 | ilex_oai22_1 | 8 | 7 | 9 | 5 | 7 | sg13g2_a22oi_1 (6) | two sg13g2_nor2_1 and sg13g2_or2_1 (4 + 4 + 5 = 13) |
@@ -29,7 +29,7 @@ Every combinational cell meets its bound. ilex_dfsei_1 does not, and its miss is
 Metal1 tracks that the layout step leaves for crossing nets. The layout step therefore opens every column
 to one Metal1 pitch from its contacts, so that Metal1 can run on every gate lane, and widens where the
 router still clashes. Its clock complements and hold nodes are routed first, which keeps clock-to-Q at
-1.45 times that of sg13g2_dfrbp_1. The cell also keeps its Metal2 straps, because on GatPoly and Metal1
+1.38 times that of sg13g2_dfrbp_1. The cell also keeps its Metal2 straps, because on GatPoly and Metal1
 alone the router still clashed after 20 widenings (187 lanes) in a trial run. Every pin keeps a free
 Metal2 landing above its pad. The 52 fingers that the clock-to-Q row needs would come to about 45 sites
 even at the kit's density.

@@ -199,15 +199,18 @@ The master settling time (D to xb) grew from 151 ps to 159 ps at the typical cor
 
 The area bound is 40 sites. At the kit's density only the 46-finger sizings fit it, and they miss the
 speed row by a wide margin. The chosen 52 fingers come to about 45 sites at that density. Once gates were
-spaced by the kit's rules the cell came to 60 sites (from 61), with clock-to-Q 1.446 and 1.435 times that
-of sg13g2_dfrbp_1 at the typical and slow corners (312/289 ps rise/fall at the typical corner, `signoff
+spaced by the kit's rules the cell came to 53 sites (from 61), with clock-to-Q 1.375 and 1.360 times that
+of sg13g2_dfrbp_1 at the typical and slow corners (297/279 ps rise/fall at the typical corner, `signoff
 run` on that commit), so ilex:goals:ilex_dfsei_1.area_um2 stays open. A faster, larger flip-flop would be
 a cell of its own.
 
 The layout step routes clkb_a, clkb_b, hb, h, hr and hbr before the other nets (route_first in the cell
-file), because nets routed first take the shortest paths. In a trial layout of the same change with
-every net in the usual order, the cell came to 59 sites and the ratio to 1.588 and 1.597 at the two
-corners, just inside the row's 1.6.
+file), because nets routed first take the shortest paths. Two trial layouts during this change, made by
+the same router before it kept Cnt_b between contacts, show the effect: with every net in the usual order
+the cell came to 59 sites and a ratio of 1.597 at the slow corner, just inside the row's 1.6, and with
+these nets first to 60 sites and 1.435. Note that the width and the ratio depend strongly on where the
+router widens the cell. Trial settings of the widening (three to eight places a round) gave 53 to 63 sites
+for the same netlist.
 
 ### Model runs
 
