@@ -190,9 +190,10 @@ work, and worked cases through them.
        on a contacted one Gat_a + 2 Cnt_f + Cnt_a, breaks at what Act_b and the contact enclosure need.
        A device's fingers are placed one by one. A column opens to one Metal1 pitch from its contacts
        where the router needs a track on its gate lane.
-     - ``tests/test_spacing.py`` (spacings measured on a drawn cell, a wider Cnt_f, the lower bound by
-       hand), the sticks report build/sticks/report.txt and sign-off check goals. The row marks a finding
-       of the density issue, not of the review.
+     - ``tests/test_spacing.py`` (spacings measured on a drawn cell, a wider Cnt_f, the lower bound
+       worked out from the rule values), the sticks report build/sticks/report.txt and sign-off check
+       goals. ilex_dfsei_1 is 53 sites after the change, the combinational cells 7 to 20. The row marks a
+       finding of the density issue, not of the review.
    * - 16
      - One cell added later that fails characterisation would remove Liberty for every cell and stop CI
        before sign-off.

@@ -26,8 +26,8 @@ WIDEN_PER_ROUND = 3
 
 # cells that may close nets with Metal2 straps, which their LEF declares as obstructions, and why
 METAL2_CELLS = {
-    "ilex_dfsei_1": "on GatPoly and Metal1 alone the router still clashed after 20 widenings (187 lanes) in a "
-                    "trial, where with the straps it closes the cell at 60 sites; every pin keeps a free Metal2 "
+    "ilex_dfsei_1": "on GatPoly and Metal1 alone the router still clashed after 20 widenings (189 lanes) in a "
+                    "trial, where with the straps it closes the cell at 53 sites; every pin keeps a free Metal2 "
                     "landing above its pad",
 }
 

@@ -30,7 +30,7 @@ Metal1 tracks that the layout step leaves for crossing nets. The layout step the
 to one Metal1 pitch from its contacts, so that Metal1 can run on every gate lane, and widens where the
 router still clashes. Its clock complements and hold nodes are routed first, which keeps clock-to-Q at
 1.38 times that of sg13g2_dfrbp_1. The cell also keeps its Metal2 straps, because on GatPoly and Metal1
-alone the router still clashed after 20 widenings (187 lanes) in a trial run. Every pin keeps a free
+alone the router still clashed after 20 widenings (189 lanes) in a trial run. Every pin keeps a free
 Metal2 landing above its pad. The 52 fingers that the clock-to-Q row needs would come to about 45 sites
 even at the kit's density.
 
