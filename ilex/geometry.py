@@ -161,26 +161,19 @@ class Geometry:
             x, y = self.xs[i], self.ys[j]
             p, c = self.grid.pad // 2, self.grid.contact_half
             return [("poly", (x - p, y - p, x + p, y + p)), ("cont", (x - c, y - c, x + c, y + c))]
-        if kind in ("pcl", "pch"):
-            # a gate contact moved off its track, with Metal1 from the track over the contact and its endcap
+        if kind in ("pcl", "pch", "pcw", "pce"):
+            # A gate contact moved off its node, with Metal1 back to the node and an end cap beyond the
+            # contact. Down or up it clears a contact on the next track. West or east its pad is flush with
+            # one edge of the gate, so two such pads face each other on gates at the least spacing.
             _, i, j = key
             x, y = self.xs[i], self.ys[j]
-            shift = -self.grid.pad_shift if kind == "pcl" else self.grid.pad_shift
+            up, side = self.grid.pad_shift, self.grid.pad_side
+            dx, dy = {"pcl": (0, -up), "pch": (0, up), "pcw": (-side, 0), "pce": (side, 0)}[kind]
             p, c, m, e = self.grid.pad // 2, self.grid.contact_half, half_m1, self.grid.extension
-            cy = y + shift
-            metal = (x - m, cy - c - e, x + m, y + m) if kind == "pcl" else (x - m, y - m, x + m, cy + c + e)
-            return [("poly", (x - p, cy - p, x + p, cy + p)), ("cont", (x - c, cy - c, x + c, cy + c)),
-                    ("M1", metal)]
-        if kind in ("pcw", "pce"):
-            # a gate contact moved sideways until its pad is flush with one edge of the gate, with Metal1 back
-            # to the lane; two such pads face each other on gates at the least spacing
-            _, i, j = key
-            x, y = self.xs[i], self.ys[j]
-            shift = -self.grid.pad_side if kind == "pcw" else self.grid.pad_side
-            p, c, m, e = self.grid.pad // 2, self.grid.contact_half, half_m1, self.grid.extension
-            cx = x + shift
-            metal = (cx - c - e, y - m, x + m, y + m) if kind == "pcw" else (x - m, y - m, cx + c + e, y + m)
-            return [("poly", (cx - p, y - p, cx + p, y + p)), ("cont", (cx - c, y - c, cx + c, y + c)),
+            cx, cy = x + dx, y + dy
+            metal = (cx - c - e if dx < 0 else x - m, cy - c - e if dy < 0 else y - m,
+                     cx + c + e if dx > 0 else x + m, cy + c + e if dy > 0 else y + m)
+            return [("poly", (cx - p, cy - p, cx + p, cy + p)), ("cont", (cx - c, cy - c, cx + c, cy + c)),
                     ("M1", metal)]
         if kind == "dc":
             _, i, j, row = key
