@@ -1,6 +1,5 @@
 """Cell layout from sticks"""
 import argparse
-import json
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -9,7 +8,7 @@ import klayout.db as db
 
 from ilex.layers import layer
 from ilex.geometry import Geometry
-from ilex.place import ROWS, Grid, InputError, read_frame, read_rules
+from ilex.place import ROWS, Grid, InputError, read_frame, read_json, read_rules
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -19,13 +18,7 @@ class LayoutError(RuntimeError):
 
 
 def read_sticks(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"sticks file {path} does not exist")
-    try:
-        sticks = json.loads(path.read_text())
-    except ValueError as error:
-        raise InputError(f"sticks file {path} is not valid JSON: {error}") from None
+    sticks = read_json(path, "sticks file")
     for key in ("cell", "ports", "grid", "columns", "plan", "routes"):
         if key not in sticks:
             raise InputError(f"sticks file {path} lacks {key}")

@@ -28,15 +28,20 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def read_rules(path):
-    """Rule values from rules.json: lengths in nm, areas in nm2."""
+def read_json(path, what):
+    """The JSON document at PATH; errors call the file WHAT."""
     path = Path(path)
     if not path.is_file():
-        raise InputError(f"rules file {path} does not exist")
+        raise InputError(f"{what} {path} does not exist")
     try:
-        document = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except ValueError as error:
-        raise InputError(f"rules file {path} is not valid JSON: {error}") from None
+        raise InputError(f"{what} {path} is not valid JSON: {error}") from None
+
+
+def read_rules(path):
+    """Rule values from rules.json: lengths in nm, areas in nm2."""
+    document = read_json(path, "rules file")
     table = document.get("rules") if isinstance(document, dict) else None
     if not isinstance(table, dict):
         raise InputError(f"rules file {path} has no rules object")
@@ -53,13 +58,7 @@ def read_rules(path):
 
 
 def read_frame(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"frame file {path} does not exist")
-    try:
-        frame = json.loads(path.read_text())
-    except ValueError as error:
-        raise InputError(f"frame file {path} is not valid JSON: {error}") from None
+    frame = read_json(path, "frame file")
     try:
         return {
             "height": nm(frame["height"]),
