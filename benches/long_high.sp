@@ -16,6 +16,7 @@ Vclk clk 0 PULSE(0 {vdd} 3n 30p 30p {tph} {period})
 * D is captured at each rising edge and flips 1 ns later
 Vd d 0 PWL(0 {vdd} 4n {vdd} 4.05n 0 27n 0 27.05n {vdd} 50n {vdd} 50.05n 0 73n 0 73.05n {vdd})
 
+* Xdut by port: Q=q CLK=clk D=d VDD=vdd VSS=vss
 Xdut q clk d vdd vss ilex_dfsei_1
 Cload q 0 5f
 

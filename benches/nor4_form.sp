@@ -1,8 +1,7 @@
 * nor4 form bench: @FORM@ at @CORNER@, input @INPUT@, slew @SLEW@, load @LOAD@
-.lib "@MODELS@" @SECTION@
+@HEADER@
 .include "@STDCELL@"
 .include "@CANDIDATES@"
-.temp @TEMP@
 
 * supplies
 Vvdd vdd 0 @VDD@
@@ -10,7 +9,8 @@ Vvss vss 0 0
 
 * one input ramps up and back down, the others stay low
 Vin in 0 PWL(0 0 @T_RISE@ 0 @T_RISE_END@ @VDD@ @T_FALL@ @VDD@ @T_FALL_END@ 0)
-Xdut y @PINS@ vdd vss @SUBCKT@
+* Xdut by port: Y=y A=@A@ B=@B@ C=@C@ D=@D@ VDD=vdd VSS=vss
+@DUT@
 Cload y 0 @LOAD@
 
 .control

@@ -11,12 +11,15 @@ Vclk clk 0 PULSE(0 {vdd} 3n 31p 31p 2.969n 6n)
 
 * D input of both cells is the inverse of din: D low until 6 ns, high until 12 ns, then low
 Vdin din 0 PWL(0 {vdd} 6n {vdd} 6.031n 0 12n 0 12.031n {vdd})
+* Xd_ilex by port: Y=d_ilex A=din VDD=vdd VSS=vss
 Xd_ilex d_ilex din vdd vss sg13g2_inv_1
+* Xd_kit by port: Y=d_kit A=din VDD=vdd VSS=vss
 Xd_kit d_kit din vdd vss sg13g2_inv_1
 
+* Xdut by port: Q=q CLK=clk D=d_ilex VDD=vdd VSS=vss
 Xdut q clk d_ilex vdd vss ilex_dfsei_1
 Cq q 0 20f
-* RESET_B tied high
+* Xkit by port: Q=qk Q_N=qnk CLK=clk D=d_kit RESET_B=vdd VDD=vdd VSS=vss
 Xkit qk qnk clk d_kit vdd vdd vss sg13g2_dfrbp_1
 Cqk qk 0 20f
 

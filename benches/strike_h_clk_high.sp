@@ -1,8 +1,7 @@
 * ilex strike on h while CLK is high: @CELL@ at @CORNER@, 2 mA on h holding 1
-.lib "@MODELS@" @SECTION@
+@HEADER@
 .include "@STDCELL@"
 .include "@NETLIST@"
-.temp @TEMP@
 
 * supplies
 Vvdd vdd 0 @VDD@
@@ -13,10 +12,12 @@ Vclk clk 0 PULSE(0 @VDD@ 3n 31p 31p 20n 60n)
 
 * D is 1 at the edge and falls 1 ns after it, so the master sees the complement once CLK falls
 Vdin din 0 PWL(0 @VDD@ 1.5n @VDD@ 1.55n 0 4n 0 4.05n @VDD@)
+* Xdrive by port: Y=d A=din VDD=vdd VSS=vss
 Xdrive d din vdd vss sg13g2_inv_1
 
 * device under test
-Xdut q clk d vdd vss @CELL@
+* Xdut by port: Q=q CLK=clk D=d VDD=vdd VSS=vss
+@DUT@
 Cload q 0 5f
 
 * strike at 8 ns, I0 = 2 mA, tau1 = 200 ps, tau2 = 50 ps, pulling h toward VSS

@@ -1,8 +1,7 @@
 * ilex write bench: @CELL@ at @CORNER@, clock slew @SLEW@
-.lib "@MODELS@" @SECTION@
+@HEADER@
 .include "@STDCELL@"
 .include "@NETLIST@"
-.temp @TEMP@
 
 * supplies
 Vvdd vdd 0 @VDD@
@@ -13,10 +12,12 @@ Vclk clk 0 PULSE(0 @VDD@ @T_RISE1@ @RAMP@ @RAMP@ @PHASE@ @PERIOD@)
 
 * D through a kit inverter: 1 before the first rising edge, 0 in the first high phase, 1 in the second
 Vdin din 0 PWL(0 @VDD@ @T_D1@ @VDD@ @T_D1E@ 0 @T_D0@ 0 @T_D0E@ @VDD@ @T_D2@ @VDD@ @T_D2E@ 0)
+* Xdrive by port: Y=d A=din VDD=vdd VSS=vss
 Xdrive d din vdd vss sg13g2_inv_1
 
 * device under test with 5 fF on Q
-Xdut q clk d vdd vss @CELL@
+* Xdut by port: Q=q CLK=clk D=d VDD=vdd VSS=vss
+@DUT@
 Cload q 0 5f
 
 * start from a stored 0

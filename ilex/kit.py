@@ -53,5 +53,6 @@ def spiceinit(pdk_root=None, kit=KIT):
     return kit_file("libs.tech/ngspice/.spiceinit", pdk_root, kit)
 
 
-def corner_lib(pdk_root=None, kit=KIT):
-    return kit_file("libs.tech/ngspice/models/cornerMOSlv.lib", pdk_root, kit)
+def ngspice_model(name, pdk_root=None, kit=KIT):
+    """One file of the kit's ngspice models, such as cornerMOSlv.lib."""
+    return kit_file(f"libs.tech/ngspice/models/{name}", pdk_root, kit)

@@ -6,12 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ilex import kit, writebench
+from ilex import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "speed.sp"
 KIT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_inv_1")
-CORNERS = writebench.CORNERS
 DELAYS = ("ilex_rise_ps", "ilex_fall_ps", "kit_rise_ps", "kit_fall_ps")
 FIGURES = DELAYS + ("settle_rise_ps", "settle_fall_ps")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -82,19 +81,9 @@ def kit_netlists(folder):
     return paths
 
 
-def deck(corner, kit_paths):
-    """The speed deck with the models, corner and netlists that signoff would add."""
-    section, vdd, temperature = CORNERS[corner]
-    title, body = DECK.read_text().split("\n", 1)
-    header = [title, f'.lib "{kit.corner_lib()}" {section}', f".temp {temperature}", f".param vdd={vdd}",
-              '.include "dut.sp"'] + [f'.include "{path}"' for path in kit_paths]
-    return "\n".join(header) + "\n" + body
-
-
 def run(folder, corner, dut, kit_paths):
-    """Figures of one run with DUT (SPICE text of ilex_dfsei_1) in FOLDER."""
-    writebench.prepare_text(folder, dut, deck(corner, kit_paths))
-    result = writebench.run_ngspice(folder)
-    values = writebench.parse(result.stdout, result.stderr, Path(folder) / "bench.sp", names=FIGURES, may_fail=())
-    values.update(ratios(read_delays(result.stdout)))
+    """Figures of one run at CORNER with DUT (SPICE text of ilex_dfsei_1) in FOLDER."""
+    deck = spice.bench_deck(DECK, corner, ["dut.sp", *kit_paths])
+    values = spice.simulate(folder, deck, FIGURES, {"dut.sp": dut})
+    values.update(ratios(read_delays((Path(folder) / "ngspice.out").read_text())))
     return values

@@ -1,26 +1,16 @@
 """Write bench of the flip-flop"""
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ilex import cdl, kit
+from ilex import cdl, kit, spice
 
 GENERATOR = "ilex.writebench"
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "write.sp"
 REFERENCE = ROOT / "benches" / "paper_transfer_reference.cdl"
-WORKERS = 4
-
-CORNERS = {
-    "typ_1p20V_25C": ("mos_tt", 1.20, 25),
-    "slow_1p08V_125C": ("mos_ss", 1.08, 125),
-}
 SLEWS = {"18p6ps": 18.6e-12, "2p5074ns": 2.5074e-9}
 
 # Flat time of each clock phase, long enough for the slow corner to settle
@@ -36,14 +26,14 @@ EXPECTED = {"w1": 1, "k1": 1, "w0": 0, "k0": 0}
 WAVES = ("clk", "d", "q", "xdut.h", "xdut.hr", "xdut.hb", "xdut.hbr", "xdut.x", "xdut.xr")
 
 
-class BenchError(RuntimeError):
+class BenchError(spice.SpiceError):
     pass
 
 
 @dataclass
 class Case:
     cell: str
-    corner: str
+    corner: spice.Corner
     slew: str
     reference: bool
     folder: Path
@@ -80,58 +70,21 @@ def timing(slew):
     }
 
 
-def spice_netlist(subckt, source):
-    """The CDL subcircuit with each MOS device as an instance of the kit's model subcircuit."""
-    if subckt.others:
-        raise BenchError(f"{source}: {subckt.name} holds elements other than MOS devices")
-    lines = [f"* {GENERATOR} from {shown(source)}", f".subckt {subckt.name} {' '.join(subckt.ports)}"]
-    for device in subckt.devices:
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
-                     f"w={device.w:.4f}u l={device.l:.4f}u ng={device.ng} m={device.m}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
-def deck_text(template, values, source):
-    text = template
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", value)
-    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)))
-    if left:
-        raise BenchError(f"{source}: no value for {', '.join(left)}")
-    return text
-
-
 def common_values(subckt, corner):
-    section, vdd, temperature = CORNERS[corner]
     return {
         "CELL": subckt.name,
-        "CORNER": corner,
-        "MODELS": str(kit.corner_lib()),
-        "SECTION": section,
+        "CORNER": corner.name,
+        "HEADER": spice.header(corner),
         "STDCELL": str(kit.stdcell("spice")),
         "NETLIST": "dut.sp",
-        "TEMP": str(temperature),
-        "VDD": f"{vdd:.2f}",
-        "HALF": f"{vdd / 2:.3f}",
+        "VDD": f"{corner.vdd:.2f}",
+        "HALF": f"{corner.vdd / 2:.3f}",
     }
 
 
-def prepare(folder, subckt, source, deck):
-    """A fresh run folder with the deck, the DUT and the kit's .spiceinit limited to one thread."""
-    prepare_text(folder, spice_netlist(subckt, source), deck)
-
-
-def prepare_text(folder, dut, deck):
-    """As prepare, with the DUT given as SPICE text."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = kit.spiceinit().read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "dut.sp").write_text(dut)
-    (folder / "bench.sp").write_text(deck)
+def deck(template, subckt, values, source):
+    """The bench with the DUT placed by port name and every placeholder filled."""
+    return spice.fill(spice.place(template, subckt, source), values, source)
 
 
 def write_case(case, subckt, source, template, waves):
@@ -139,59 +92,8 @@ def write_case(case, subckt, source, template, waves):
     values.update(common_values(subckt, case.corner))
     values["SLEW"] = case.slew
     values["SAVE"] = f"wrdata waves.txt {' '.join(f'v({node})' for node in WAVES)}" if waves else ""
-    prepare(case.folder, subckt, source, deck_text(template, values, TEMPLATE))
-
-
-def environment():
-    env = dict(os.environ)
-    env["PDK"] = kit.KIT
-    env["PDK_ROOT"] = str(kit.kit_root().parent)
-    env["OMP_NUM_THREADS"] = "1"
-    return env
-
-
-def run_ngspice(folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
-    result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder, env=environment(),
-                            capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-    return result
-
-
-def parse(stdout, stderr, source, names=NAMES, may_fail=DELAYS):
-    """name = value lines of one run. A measure may be missing only if it is a delay that ngspice reports as failed."""
-    failed = set(re.findall(r"^\s*meas\s+tran\s+(\w+)\s.*failed!\s*$", stdout, re.MULTILINE | re.IGNORECASE))
-    for name in failed:
-        if name not in may_fail:
-            raise BenchError(f"{source}: measure {name} failed")
-
-    # every error must be the echo of a failed delay
-    expected = []
-    for name in failed:
-        expected.append(re.compile(rf"Error: measure\s+{name}\s"))
-        expected.append(re.compile(rf"Error: &{name}: no such variable"))
-    for line in (stdout + "\n" + stderr).splitlines():
-        if re.search(r"error|aborted|timestep too small", line, re.IGNORECASE):
-            if not any(pattern.search(line) for pattern in expected):
-                raise BenchError(f"{source}: ngspice reported: {line.strip()}")
-
-    values = {}
-    for name in names:
-        lines = re.findall(rf"^{name} = (.*)$", stdout, re.MULTILINE)
-        if len(lines) != 1:
-            raise BenchError(f"{source}: expected one line '{name} = value', found {len(lines)}")
-        text = lines[0].strip()
-        if text == "" and name in failed:
-            values[name] = None
-            continue
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise BenchError(f"{source}: cannot read the value of {name}: {text!r}") from None
-    return values
+    return spice.prepare(case.folder, deck(template, subckt, values, TEMPLATE),
+                         {"dut.sp": spice.netlist(subckt, source)})
 
 
 def judge(values, vdd):
@@ -215,14 +117,6 @@ def judge(values, vdd):
     return problems
 
 
-def shown(path):
-    path = Path(path)
-    try:
-        return path.resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        return str(path)
-
-
 def describe(case):
     def level(node, check):
         return f"{case.values[f'{node}_{check}']:.3f}"
@@ -242,21 +136,27 @@ def describe(case):
         parts.append(text)
     verdict = "pass" if not case.problems else "fail (" + "; ".join(case.problems) + ")"
     tag = "reference, does not gate: " if case.reference else ""
-    return f"{tag}{case.cell} {case.corner} slew={case.slew} | " + " | ".join(parts) + f" | {verdict}"
+    return f"{tag}{case.cell} {case.corner.name} slew={case.slew} | " + " | ".join(parts) + f" | {verdict}"
 
 
 def simulate(case, subckt, source, template, waves):
-    write_case(case, subckt, source, template, waves)
-    result = run_ngspice(case.folder)
-    output = case.folder / "ngspice.out"
-    if result.returncode != 0:
-        raise BenchError(f"{output}: ngspice exited with {result.returncode}")
-    case.values = parse(result.stdout, result.stderr, output)
-    case.problems = judge(case.values, CORNERS[case.corner][1])
+    folder = write_case(case, subckt, source, template, waves)
+    result = spice.run(folder)
+    case.values = spice.parse(result.stdout, result.stderr, folder / "ngspice.out", NAMES, DELAYS)
+    case.problems = judge(case.values, case.corner.vdd)
     return case
 
 
-def run(netlist, out, corners=None, slews=None, reference=REFERENCE, waves=False, workers=WORKERS):
+def chosen(names):
+    """Corners of the limits by name, all of them when NAMES is empty."""
+    table = spice.corners()
+    unknown = [name for name in names or () if name not in [corner.name for corner in table]]
+    if unknown:
+        raise BenchError(f"unknown corner {', '.join(unknown)}, not one of {', '.join(c.name for c in table)}")
+    return [corner for corner in table if not names or corner.name in names]
+
+
+def run(netlist, out, corners=None, slews=None, reference=REFERENCE, waves=False, workers=None):
     netlist = Path(netlist)
     subckt = cdl.read(netlist)
     subckts = [(subckt, netlist, False)]
@@ -266,26 +166,29 @@ def run(netlist, out, corners=None, slews=None, reference=REFERENCE, waves=False
     if not TEMPLATE.is_file():
         raise BenchError(f"bench template {TEMPLATE} does not exist")
     template = TEMPLATE.read_text()
+    unknown = [slew for slew in slews or () if slew not in SLEWS]
+    if unknown:
+        raise BenchError(f"unknown slew {', '.join(unknown)}, not one of {', '.join(SLEWS)}")
 
     out = Path(out)
     folder = out.parent
+    table = chosen(corners)
     cases = []
     for circuit, source, is_reference in subckts:
-        for corner in corners or CORNERS:
+        for corner in table:
             for slew in slews or SLEWS:
-                if corner not in CORNERS or slew not in SLEWS:
-                    raise BenchError(f"unknown corner {corner} or slew {slew}")
-                name = f"{'paper_' if is_reference else ''}{corner}_{slew}"
+                name = f"{'paper_' if is_reference else ''}{corner.name}_{slew}"
                 cases.append((Case(circuit.name, corner, slew, is_reference, folder / name), circuit, source))
 
-    print(f"writebench: {len(cases)} cases in up to {workers} processes under {folder}", flush=True)
+    count = spice.workers(workers)
+    print(f"writebench: {len(cases)} cases in up to {count} processes under {folder}", flush=True)
     errors = []
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:
+    with spice.pool(count) as pool:
         futures = [pool.submit(simulate, case, circuit, source, template, waves) for case, circuit, source in cases]
         for future, (case, _, _) in zip(futures, cases):
             try:
                 future.result()
-            except (BenchError, cdl.CdlError, kit.KitError) as error:
+            except (spice.SpiceError, cdl.CdlError, kit.KitError) as error:
                 errors.append(str(error))
                 print(f"writebench: {case.name}: error: {error}", flush=True)
                 continue
@@ -294,12 +197,12 @@ def run(netlist, out, corners=None, slews=None, reference=REFERENCE, waves=False
 
     gating = [case for case, _, _ in cases if not case.reference]
     passed = not errors and all(not case.problems for case in gating)
-    lines = [f"# {GENERATOR} from {shown(netlist)}" + (f", reference {shown(reference)}" if reference else "")]
+    lines = [f"# {GENERATOR} from {spice.shown(netlist)}" + (f", reference {spice.shown(reference)}" if reference else "")]
     for case, _, _ in cases:
         if case.values:
             lines.append(describe(case))
         else:
-            lines.append(f"{'reference, does not gate: ' if case.reference else ''}{case.cell} {case.corner} "
+            lines.append(f"{'reference, does not gate: ' if case.reference else ''}{case.cell} {case.corner.name} "
                          f"slew={case.slew} | error")
     lines.extend(f"error: {error}" for error in errors)
     lines.append("PASS" if passed else "FAIL")
@@ -313,32 +216,27 @@ def echoed(template):
     return re.findall(r'^echo "(\w+) = \$&\1"\s*$', template, re.MULTILINE)
 
 
-def run_deck(deck, netlist, out, corners=None, workers=WORKERS):
+def run_deck(bench, netlist, out, corners=None, workers=None):
     """Another bench on the same cell at each corner, its printed values recorded and not judged."""
-    deck, netlist, out = Path(deck), Path(netlist), Path(out)
-    if not deck.is_file():
-        raise BenchError(f"bench template {deck} does not exist")
-    template = deck.read_text()
+    bench, netlist, out = Path(bench), Path(netlist), Path(out)
+    if not bench.is_file():
+        raise BenchError(f"bench template {bench} does not exist")
+    template = bench.read_text()
     names = echoed(template)
     if not names:
-        raise BenchError(f"{deck}: prints no name = value lines")
+        raise BenchError(f"{bench}: prints no name = value lines")
     subckt = cdl.read(netlist)
-    folders = {}
-    for corner in corners or CORNERS:
-        folders[corner] = out.parent / f"{out.stem}_{corner}"
-        prepare(folders[corner], subckt, netlist, deck_text(template, common_values(subckt, corner), deck))
+    dut = spice.netlist(subckt, netlist)
+    decks = {corner.name: deck(template, subckt, common_values(subckt, corner), bench) for corner in chosen(corners)}
 
     def one(corner):
-        result = run_ngspice(folders[corner])
-        output = folders[corner] / "ngspice.out"
-        if result.returncode != 0:
-            raise BenchError(f"{output}: ngspice exited with {result.returncode}")
-        return parse(result.stdout, result.stderr, output, names, may_fail=())
+        folder = out.parent / f"{out.stem}_{corner}"
+        return spice.simulate(folder, decks[corner], names, {"dut.sp": dut})
 
-    print(f"writebench: {deck} on {subckt.name} at {len(folders)} corners", flush=True)
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, WORKERS))) as pool:
-        results = dict(zip(folders, pool.map(one, folders)))
-    lines = [f"# {GENERATOR} from {shown(netlist)}, bench {shown(deck)}"]
+    print(f"writebench: {bench} on {subckt.name} at {len(decks)} corners", flush=True)
+    with spice.pool(workers) as pool:
+        results = dict(zip(decks, pool.map(one, decks)))
+    lines = [f"# {GENERATOR} from {spice.shown(netlist)}, bench {spice.shown(bench)}"]
     for corner, values in results.items():
         lines.append(f"{subckt.name} {corner} | " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -350,11 +248,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ilex.writebench", description="Write bench of the flip-flop.")
     parser.add_argument("netlist", help="CDL of the flip-flop")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--corner", action="append", help="a corner of signoff/ilex.limits.toml (default: all)")
     parser.add_argument("--slew", action="append", choices=sorted(SLEWS))
     parser.add_argument("--reference", default=str(REFERENCE), help="CDL of the paper's transfer stage, or none")
     parser.add_argument("--waves", action="store_true", help="also write waves.txt in each run folder")
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, help="at most this many runs at once (default: one per usable core)")
     parser.add_argument("--deck", help="run this bench template instead, at each corner, and record its values")
     args = parser.parse_args(argv)
     reference = None if args.reference == "none" else args.reference
@@ -365,7 +263,7 @@ def main(argv=None):
             return 0
         passed, errors, lines = run(args.netlist, args.out, args.corner, args.slew, reference, args.waves,
                                     args.workers)
-    except (BenchError, cdl.CdlError, kit.KitError) as error:
+    except (spice.SpiceError, cdl.CdlError, kit.KitError) as error:
         print(f"writebench: {error}", file=sys.stderr)
         return 2
     print("\n".join(lines[1:]))

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from ilex import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "nor4_form"
 CHOSEN = "nor4_buffered_nand2_2"
@@ -52,7 +54,7 @@ def devices(text, name):
 # parsing
 
 def test_good_printout_parses():
-    values = study.parse(printout("good.txt"), "", "good.txt")
+    values = spice.parse(printout("good.txt"), "", "good.txt", study.NAMES)
     print(values)
     assert values["delay_fall"] == pytest.approx(1.58763e-10)
     assert values["charge_rise"] == pytest.approx(-4.33432e-15)
@@ -60,24 +62,24 @@ def test_good_printout_parses():
 
 
 def test_missing_measure_fails():
-    with pytest.raises(study.StudyError, match="delay_rise"):
-        study.parse(printout("missing.txt"), printout("missing.err"), "missing.txt")
+    with pytest.raises(spice.SpiceError, match="delay_rise"):
+        spice.parse(printout("missing.txt"), printout("missing.err"), "missing.txt", study.NAMES)
 
     # drop the echo line as well, so only the count of lines can catch it
     text = "\n".join(line for line in printout("good.txt").splitlines() if not line.startswith("delay_rise = "))
-    with pytest.raises(study.StudyError, match="found 0"):
-        study.parse(text, "", "good.txt without delay_rise")
+    with pytest.raises(spice.SpiceError, match="found 0"):
+        spice.parse(text, "", "good.txt without delay_rise", study.NAMES)
 
 
 def test_garbled_number_fails():
-    with pytest.raises(study.StudyError, match="cannot read the value of delay_fall"):
-        study.parse(printout("garbled.txt"), "", "garbled.txt")
+    with pytest.raises(spice.SpiceError, match="cannot read the value of delay_fall"):
+        spice.parse(printout("garbled.txt"), "", "garbled.txt", study.NAMES)
 
 
 # one run against its own waveform
 
 def test_delays_match_the_waveform(tmp_path):
-    case = study.Case(CHOSEN, "typ_1p20V_25C", "18.6ps", "20fF", "C")
+    case = study.Case(CHOSEN, spice.corner("typ_1p20V_25C"), "18.6ps", "20fF", "C")
     print(f"running {case.name} with waves")
     values = study.run_case(case, tmp_path, waves=True)
 
@@ -85,7 +87,7 @@ def test_delays_match_the_waveform(tmp_path):
     rows = [[float(word) for word in line.split()]
             for line in (tmp_path / case.name / "waves.txt").read_text().splitlines() if line.strip()]
     times, source, output = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
-    half = 0.5 * study.CORNERS[case.corner][1]
+    half = 0.5 * case.corner.vdd
     input_rise = crossing(times, source, half, True, 0)
     input_fall = crossing(times, source, half, False, input_rise)
     fall = crossing(times, output, half, False, input_rise) - input_rise

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ilex import cdl, kit, speed, writebench
+from ilex import cdl, kit, speed, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "speed"
@@ -74,8 +74,8 @@ def test_kit_flip_flop_matches_its_liberty(tmp_path):
     print("extracting the kit cells and running the speed deck at the typical corner")
     kit_paths = speed.kit_netlists(tmp_path)
     netlist = ROOT / "views" / "cdl" / "ilex_dfsei_1.cdl"
-    dut = writebench.spice_netlist(cdl.read(netlist, "ilex_dfsei_1"), netlist)
-    values = speed.run(tmp_path / "typ", "typ_1p20V_25C", dut, kit_paths)
+    dut = spice.netlist(cdl.read(netlist, "ilex_dfsei_1"), netlist)
+    values = speed.run(tmp_path / "typ", spice.corner("typ_1p20V_25C"), dut, kit_paths)
 
     rise, fall = liberty_delays(kit.stdcell("lib_typ"), "sg13g2_dfrbp_1", "Q", "CLK")
     print(f"sg13g2_dfrbp_1 CLK to Q rise {values['kit_rise_ps']:.1f} ps against {rise:.1f} ps in Liberty, "

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ilex import cdl, writebench
-from ilex.writebench import BenchError
+from ilex import cdl, spice, writebench
+from ilex.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "writebench"
@@ -26,6 +26,10 @@ def good_values():
 
 def output(values):
     return "\n".join(f"{name} = {value:.6g}" for name, value in values.items()) + "\n"
+
+
+def parse(stdout, stderr):
+    return spice.parse(stdout, stderr, "run.out", writebench.NAMES, writebench.DELAYS)
 
 
 def one_case(netlist, folder):
@@ -79,33 +83,33 @@ def test_missing_netlist_names_it(tmp_path):
 
 
 def test_parser_reads_every_value():
-    values = writebench.parse(output(good_values()), "", "run.out")
+    values = parse(output(good_values()), "")
     assert values == pytest.approx(good_values())
 
 
 def test_parser_fails_on_missing_line():
     values = good_values()
     del values["hb_k1"]
-    with pytest.raises(BenchError, match=r"run.out: .*hb_k1"):
-        writebench.parse(output(values), "", "run.out")
+    with pytest.raises(SpiceError, match=r"run.out: .*hb_k1"):
+        parse(output(values), "")
 
 
 def test_parser_fails_on_garbled_value():
     text = output(good_values()).replace("q_w0 = 0", "q_w0 = 0.0.1")
-    with pytest.raises(BenchError, match=r"run.out: cannot read the value of q_w0"):
-        writebench.parse(text, "", "run.out")
+    with pytest.raises(SpiceError, match=r"run.out: cannot read the value of q_w0"):
+        parse(text, "")
 
 
 def test_parser_fails_on_empty_value_of_a_level():
     text = output(good_values()).replace("q_w0 = 0", "q_w0 = ")
-    with pytest.raises(BenchError, match=r"run.out: .*q_w0"):
-        writebench.parse(text, "", "run.out")
+    with pytest.raises(SpiceError, match=r"run.out: .*q_w0"):
+        parse(text, "")
 
 
 def test_parser_fails_on_ngspice_error():
     stderr = "doAnalyses: TRAN:  Timestep too small; time = 7.179e-09\n"
-    with pytest.raises(BenchError, match="run.out: ngspice reported: doAnalyses"):
-        writebench.parse(output(good_values()), stderr, "run.out")
+    with pytest.raises(SpiceError, match="run.out: ngspice reported: doAnalyses"):
+        parse(output(good_values()), stderr)
 
 
 def test_parser_accepts_a_failed_delay_only():
@@ -113,12 +117,12 @@ def test_parser_accepts_a_failed_delay_only():
     text = output(values).replace("d_w1 = 3e-10", "d_w1 = ")
     stdout = text + " meas tran d_w1 trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 rise=1 failed!\n"
     stderr = "Error: measure  d_w1  trig(TARG) : out of interval\nError: &d_w1: no such variable.\n"
-    assert writebench.parse(stdout, stderr, "run.out")["d_w1"] is None
+    assert parse(stdout, stderr)["d_w1"] is None
 
     level = output(values).replace("q_k1 = 1.2", "q_k1 = ")
     stdout = level + " meas tran q_k1 find v(q) at=1e-9 failed!\n"
-    with pytest.raises(BenchError, match="run.out: measure q_k1 failed"):
-        writebench.parse(stdout, "Error: measure  q_k1  find(AT) : out of interval\n", "run.out")
+    with pytest.raises(SpiceError, match="run.out: measure q_k1 failed"):
+        parse(stdout, "Error: measure  q_k1  find(AT) : out of interval\n")
 
 
 def test_judge_passes_good_values():
@@ -144,8 +148,8 @@ def test_judge_limits(name, value, fails):
 
 
 def test_template_placeholder_left_fails():
-    with pytest.raises(BenchError, match="write.sp: no value for CORNER"):
-        writebench.deck_text("* bench @CORNER@\n", {}, "write.sp")
+    with pytest.raises(SpiceError, match="write.sp: no value for CORNER"):
+        spice.fill("* bench @CORNER@\n", {}, "write.sp")
 
 
 def test_template_prints_every_name():
@@ -156,7 +160,7 @@ def test_template_prints_every_name():
 def test_deck_without_printed_values_fails(tmp_path):
     deck = tmp_path / "quiet.sp"
     deck.write_text("* quiet bench\n.end\n")
-    with pytest.raises(BenchError, match="quiet.sp: prints no name = value lines"):
+    with pytest.raises(writebench.BenchError, match="quiet.sp: prints no name = value lines"):
         writebench.run_deck(deck, CASES / "ilex_dfsei_1_no_t2.cdl", tmp_path / "quiet.txt")
 
 
@@ -184,7 +188,7 @@ def test_delays_agree_with_the_waveform(exported, tmp_path):
     clock = [row[2 * writebench.WAVES.index("clk") + 1] for row in rows]
     q = [row[2 * writebench.WAVES.index("q") + 1] for row in rows]
     half = VDD / 2
-    values = writebench.parse((tmp_path / "typ_1p20V_25C_18p6ps" / "ngspice.out").read_text(), "", "run")
+    values = parse((tmp_path / "typ_1p20V_25C_18p6ps" / "ngspice.out").read_text(), "")
 
     first_edge = crossing(times, clock, half, True, 0)
     second_edge = crossing(times, clock, half, True, first_edge + 1e-10)

@@ -1,0 +1,6 @@
+* the stated ports of the kit flip-flop leave out RESET_B
+Vvdd vdd 0 1.2
+Vvss vss 0 0
+* Xkit by port: Q=qk Q_N=qnk CLK=clk D=d VDD=vdd VSS=vss
+Xkit qk qnk clk d vdd vdd vss sg13g2_dfrbp_1
+.end

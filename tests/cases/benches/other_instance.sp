@@ -1,0 +1,6 @@
+* the ports stated above Xkit are those of Xdrive
+Vvdd vdd 0 1.2
+Vvss vss 0 0
+* Xdrive by port: Y=d A=din VDD=vdd VSS=vss
+Xkit d din vdd vss sg13g2_inv_1
+.end
