@@ -9,15 +9,31 @@ PY := $(VENV)/bin/python
 PY_HDL := $(VENV_HDL)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-GATES := ilex_aoi22_2 ilex_aoi22_4 ilex_oai22_1 ilex_oai22_2 ilex_aoi222_1 ilex_nor4_4
-CELLS := ilex_dfsei_1 $(GATES)
+# one cell for each file in cells/
+CELLS := $(basename $(notdir $(wildcard cells/*.py)))
 BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
 JOBS ?= $(shell nproc)
+DEPS := build/deps.mk
 
-.PHONY: setup library netlist verilog equivalence writebench frame rules names sticks sticks-report layout lef extract views test check signoff clean
+.PHONY: setup library netlist verilog equivalence writebench frame rules names sticks sticks-report layout lef extract views test check signoff clean FORCE
 .DELETE_ON_ERROR:
+# second expansion gives each netlist the imports of its own cell file
+.SECONDEXPANSION:
 
 library: setup frame rules names verilog equivalence writebench sticks-report lef extract
+
+# imports of each module and cell file (IMPORTS.ilex.X, IMPORTS.cells.CELL) and the combinational cells
+# (GATES), written by ilex.deps
+ifneq ($(MAKECMDGOALS),clean)
+include $(DEPS)
+endif
+
+# A module or cell file added or removed leaves every prerequisite older than the fragment, so the
+# fragment is remade whenever its list of files read differs from the files there are.
+ADDED := $(filter-out $(IMPORT_SOURCES),$(wildcard ilex/*.py cells/*.py))
+REMOVED := $(filter-out $(wildcard $(IMPORT_SOURCES)),$(IMPORT_SOURCES))
+$(DEPS): $(wildcard ilex/*.py cells/*.py $(IMPORT_SOURCES)) $(if $(ADDED)$(REMOVED),FORCE)
+	$(PYTHON3) -m ilex.deps --out $@
 
 # venvs
 setup: $(VENV)/.done $(VENV_HDL)/.done
@@ -37,55 +53,55 @@ $(VENV_HDL)/.done: requirements-hdl21.txt
 # netlist
 netlist: $(foreach c,$(CELLS),build/cdl/$(c).cdl)
 
-build/cdl/%.cdl build/cells/%.json: cells/%.py ilex/export.py ilex/devices.py ilex/gates.py $(VENV_HDL)/.done
+build/cdl/%.cdl build/cells/%.json: cells/%.py $$(IMPORTS.cells.$$*) $(IMPORTS.ilex.export) $(VENV_HDL)/.done
 	$(PY_HDL) -m ilex.export $* --cdl build/cdl/$*.cdl --json build/cells/$*.json
 
 # kit frame and rules
 frame: build/kit/frame.json
-build/kit/frame.json: ilex/frame.py $(VENV)/.done
+build/kit/frame.json: $(IMPORTS.ilex.frame) $(VENV)/.done
 	$(PY) -m ilex.frame --out $@ --report build/kit/frame.txt
 
 rules: build/kit/rules.json
-build/kit/rules.json: ilex/rules.py $(VENV)/.done
+build/kit/rules.json: $(IMPORTS.ilex.rules) $(VENV)/.done
 	$(PY) -m ilex.rules --out $@
 
 # name check, before anything is drawn
 names: build/names/report.txt
-build/names/report.txt: ilex/names.py ilex/boolean.py $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
+build/names/report.txt: $(IMPORTS.ilex.names) $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
 	$(PY) -m ilex.names --out $@ $(foreach c,$(CELLS),build/cells/$(c).json)
 
 # Verilog models from the declared functions
 verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)
-build/verilog/%.v: build/cells/%.json ilex/verilog.py ilex/names.py ilex/boolean.py $(VENV)/.done
+build/verilog/%.v: build/cells/%.json $(IMPORTS.ilex.verilog) $(VENV)/.done
 	$(PY) -m ilex.verilog $< --out-dir build/verilog
 
 # switch-level equivalence of the combinational cells
 equivalence: build/equivalence/report.txt
-build/equivalence/report.txt: ilex/equivalence.py ilex/verilog.py ilex/names.py ilex/boolean.py ilex/cdl.py $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/verilog/$(c).v) $(VENV)/.done
+build/equivalence/report.txt: $(IMPORTS.ilex.equivalence) $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/verilog/$(c).v) $(VENV)/.done
 	$(PY) -m ilex.equivalence $(GATES) --cdl-dir build/cdl --cells-dir build/cells --verilog-dir build/verilog --out $@
 
 # write bench of the flip-flop, which gates its layout
 writebench: build/bench/write/ilex_dfsei_1.txt
-build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl ilex/writebench.py benches/write.sp benches/paper_transfer_reference.cdl
+build/bench/write/ilex_dfsei_1.txt: build/cdl/ilex_dfsei_1.cdl $(IMPORTS.ilex.writebench) benches/write.sp benches/paper_transfer_reference.cdl signoff/ilex.limits.toml $(VENV)/.done
 	$(PY) -m ilex.writebench build/cdl/ilex_dfsei_1.cdl --out $@
 
 # sticks, layout, LEF
 sticks: $(foreach c,$(CELLS),build/sticks/$(c).json)
-build/sticks/%.json: build/cdl/%.cdl build/cells/%.json ilex/sticks.py ilex/place.py ilex/geometry.py ilex/router.py build/kit/rules.json build/kit/frame.json build/names/report.txt
+build/sticks/%.json: build/cdl/%.cdl build/cells/%.json $(IMPORTS.ilex.sticks) build/kit/rules.json build/kit/frame.json build/names/report.txt $(VENV)/.done
 	$(PY) -m ilex.sticks $< --rules build/kit/rules.json --frame build/kit/frame.json --cell-json build/cells/$*.json --out $@ --text build/sticks/$*.txt
 
 # one line for each cell: sites, transistors, gaps and the lower bound
 sticks-report: build/sticks/report.txt
-build/sticks/report.txt: $(foreach c,$(CELLS),build/sticks/$(c).json) ilex/sticks.py
+build/sticks/report.txt: $(foreach c,$(CELLS),build/sticks/$(c).json) $(IMPORTS.ilex.sticks) $(VENV)/.done
 	$(PY) -m ilex.sticks report $(foreach c,$(CELLS),build/sticks/$(c).json) --out $@
 
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
 build/gds/ilex_dfsei_1.gds: build/bench/write/ilex_dfsei_1.txt
-build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json ilex/layout.py ilex/place.py ilex/geometry.py
+build/gds/%.gds: build/sticks/%.json build/kit/rules.json build/kit/frame.json $(IMPORTS.ilex.layout) $(VENV)/.done
 	$(PY) -m ilex.layout $< --rules build/kit/rules.json --frame build/kit/frame.json --out $@
 
 lef: $(foreach c,$(CELLS),build/lef/$(c).lef)
-build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl ilex/lef.py
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl $(IMPORTS.ilex.lef) $(VENV)/.done
 	$(PY) -m ilex.lef $< --cdl build/cdl/$*.cdl --out $@
 
 # extraction by the sign-off tool

@@ -1,0 +1,8 @@
+"""Cell file whose description gives no kind"""
+from ilex.gates import and_or_invert
+
+description = {
+    "function": {"Y": "!(A1&A2 | B1&B2)"},
+}
+
+ilex_try_aoi22_1 = and_or_invert("ilex_try_aoi22_1", [["A1", "A2"], ["B1", "B2"]], fingers=1)

@@ -1,0 +1,4 @@
+"""Cell file without a description"""
+from ilex.gates import and_or_invert
+
+ilex_try_aoi22_1 = and_or_invert("ilex_try_aoi22_1", [["A1", "A2"], ["B1", "B2"]], fingers=1)
