@@ -9,6 +9,9 @@ description = {
     # Route the clock complements and the hold nodes before the other nets. Their wiring load sets
     # clock-to-Q, and nets routed first take the shortest paths.
     "route_first": ["clkb_a", "clkb_b", "hb", "h", "hr", "hbr"],
+    # Let the router close nets with Metal2 straps, which the LEF declares as obstructions.
+    "metal2": "on GatPoly and Metal1 alone the router does not close this cell within its widening count, "
+              "and every pin keeps a free Metal2 landing above its pad",
 }
 
 # finger width (um) of each row, fingers and gate length of every device group

@@ -143,7 +143,11 @@ def check_description(description, inputs, outputs, inner, path):
     unknown = [net for net in first if net not in inner | set(inputs) | set(outputs)]
     if unknown:
         raise ExportError(f"{path}: route_first names {', '.join(unknown)}, which are not nets of the cell")
-    return labels, first
+    metal2 = description.get("metal2")
+    if metal2 is not None and (not isinstance(metal2, str) or not metal2.strip()):
+        raise ExportError(f"{path}: description metal2 must give the reason for Metal2 straps as text, "
+                          f"not {metal2!r}")
+    return labels, first, metal2
 
 
 def length(value):
@@ -184,7 +188,7 @@ def export(cell, cdl_path, json_path, cells_dir="cells"):
     found = devices(module, path)
     inputs, outputs = port_order(module, path)
     ports = outputs + inputs + list(POWER)
-    labels, first = check_description(description, inputs, outputs, set(module.signals), path)
+    labels, first, metal2 = check_description(description, inputs, outputs, set(module.signals), path)
     drive = re.search(r"_(\d+)$", cell)
     if not drive:
         raise ExportError(f"{path}: cell name {cell} has no drive suffix")
@@ -216,6 +220,8 @@ def export(cell, cdl_path, json_path, cells_dir="cells"):
     }
     if description["kind"] == "flipflop":
         record["ff"] = description["ff"]
+    if metal2 is not None:
+        record["metal2"] = metal2
     json_path = Path(json_path)
     json_path.parent.mkdir(parents=True, exist_ok=True)
     json_path.write_text(json.dumps(record, indent=2) + "\n")

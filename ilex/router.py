@@ -31,7 +31,11 @@ CONTACTS = {"pc", "pcl", "pch", "pcw", "pce"}
 
 
 class RouteError(RuntimeError):
-    pass
+    """A failed route; NET names the net that could not reach its terminals, where there is one."""
+
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 class Router(Geometry):
@@ -390,6 +394,7 @@ class Router(Geometry):
             if not sources:
                 for key in used:
                     self.occupy(key, net, -1)
+                self.unreached = [first]
                 return None
         while pending:
             targets = [(index, state, entry) for index in pending
@@ -398,6 +403,7 @@ class Router(Geometry):
             if found is None:
                 for key in used:
                     self.occupy(key, net, -1)
+                self.unreached = [terminals[index] for index in pending]
                 return None
             states, elements, index = found
             for key in set(elements) - used:
@@ -457,6 +463,7 @@ class Router(Geometry):
         self.pressure_total = defaultdict(int)
         self.any_pressure = defaultdict(int)
         self.routes = {}
+        self.unreached = []
         to_route = list(order)
         self.last_conflicts = set()
         fewest, since = None, 0
@@ -466,7 +473,9 @@ class Router(Geometry):
                     self.occupy(key, net, -1)
                 used = self.route_net(net)
                 if used is None:
-                    raise RouteError(f"net {net} cannot reach all its terminals")
+                    self.iterations = iteration + 1
+                    names = ", ".join(terminal["name"] for terminal in self.unreached)
+                    raise RouteError(f"net {net} cannot reach all its terminals ({names} left out)", net)
                 self.routes[net] = used
             bad = self.conflicts()
             if not bad:

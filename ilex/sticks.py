@@ -24,13 +24,6 @@ CLUSTER_LANES = 3
 CLUSTER_SPAN = 12
 WIDEN_PER_ROUND = 3
 
-# cells that may close nets with Metal2 straps, which their LEF declares as obstructions, and why
-METAL2_CELLS = {
-    "ilex_dfsei_1": "on GatPoly and Metal1 alone the router still clashed after 20 widenings (189 lanes) in a "
-                    "trial, where with the straps it closes the cell at 53 sites; every pin keeps a free Metal2 "
-                    "landing above its pad",
-}
-
 
 class SticksError(RuntimeError):
     pass
@@ -291,8 +284,11 @@ def lanes_of(columns, widened):
     return lane + 1 + 2 * widened.get(len(columns), 0)
 
 
-def plan_of(grid, subckt, columns, lanes, labels):
-    """Gates, activ, diffusion lanes and the terminals of every net, with lane positions from the rules."""
+def plan_of(grid, subckt, columns, lanes, labels, metal2=None):
+    """Gates, activ, diffusion lanes and the terminals of every net, with lane positions from the rules.
+
+    The router may add Metal2 straps when METAL2 gives the reason for them.
+    """
     r = grid.rules
     terminals = {}
     # per row: net of every diffusion lane, its activ height, and its diffusion group
@@ -442,7 +438,7 @@ def plan_of(grid, subckt, columns, lanes, labels):
             "rooms": [{row: value["room"] for row, value in lane["rows"].items()} if lane["kind"] == "diffusion"
                       else {} for lane in descriptions],
             "gates": gates, "activ": activ, "diff_lanes": diff_lanes,
-            "diff_nets": diff_nets, "nets": nets, "metal2": subckt.name in METAL2_CELLS}
+            "diff_nets": diff_nets, "nets": nets, "metal2": bool(metal2)}
 
 
 def route_order(nets, first=()):
@@ -452,15 +448,15 @@ def route_order(nets, first=()):
     return supplies + others
 
 
-def widen_at(columns, conflicts, tried=None):
-    """Column boundaries where widening relieves the clashing elements, one for each cluster of clashes,
-    with the cluster's first and last lane.
+def widen_at(columns, places, tried=None):
+    """Column boundaries where widening relieves the trouble at the lanes PLACES, one for each cluster of
+    them, with the cluster's first and last lane.
 
     Each cluster takes a boundary that earlier rounds TRIED no more often than the others nearby, inner
     boundaries before the cell's edges, and then the one nearest its middle.
     """
     tried = tried or {}
-    lanes = sorted({key[1] for key in conflicts})
+    lanes = sorted(set(places))
     clusters = []
     for lane in lanes:
         if clusters and lane - clusters[-1][-1] <= CLUSTER_LANES:
@@ -489,6 +485,17 @@ def widen_at(columns, conflicts, tried=None):
         if index not in [boundary for boundary, _ in boundaries]:
             boundaries.append((index, (cluster[0], cluster[-1])))
     return boundaries
+
+
+def terminal_lanes(terminals):
+    """Lanes of the gates and diffusions among TERMINALS, each diffusion with the gate lanes beside it."""
+    lanes = set()
+    for terminal in terminals:
+        if terminal["kind"] == "gate":
+            lanes |= {lane for lane, _ in terminal["nodes"]}
+        elif terminal["kind"] == "diff":
+            lanes |= {lane + step for lane in terminal["lanes"] for step in (-1, 0, 1)}
+    return lanes
 
 
 def splits_for_contacts(subckt, plan, router, columns):
@@ -554,8 +561,11 @@ def density(subckt, grid, units, width):
             "bound": {"sites": bound, "columns": columns, "breaks": breaks}}
 
 
-def build(subckt, grid, labels=(), first=()):
-    """Sticks of SUBCKT: columns in order, and every net routed on the grid, the nets FIRST before the others."""
+def build(subckt, grid, labels=(), first=(), metal2=None):
+    """Sticks of SUBCKT: columns in order, and every net routed on the grid, the nets FIRST before the others.
+
+    METAL2, the reason for Metal2 straps, lets the router use them.
+    """
     units = pair(fingers(subckt, grid))
     # take the fewest gaps unless that order crosses more nets than the tracks can carry
     print(f"ilex.sticks: {subckt.name}: ordering {len(units)} units, beam {BEAM}", file=sys.stderr)
@@ -574,13 +584,14 @@ def build(subckt, grid, labels=(), first=()):
     for column in columns:
         column["open"] = crowded
 
-    # route, widening where the nets clash: first open the columns there, then add empty lane pairs
+    # route, widening where the nets clash or a net cannot reach its terminals: first open the columns
+    # there, then add empty lane pairs
     widened, tried = {}, {}
     attempts = []
-    conflicts = set()
+    trouble = ""
     for attempt in range(WIDENINGS + 1):
         lanes = lanes_of(columns, widened)
-        plan = plan_of(grid, subckt, columns, lanes, set(labels))
+        plan = plan_of(grid, subckt, columns, lanes, set(labels), metal2)
         router = Router(grid, plan)
         splits = splits_for_contacts(subckt, plan, router, columns)
         if splits:
@@ -590,24 +601,34 @@ def build(subckt, grid, labels=(), first=()):
             for index in splits:
                 widened[index] = widened.get(index, 0) + 1
             continue
-        done = router.run(route_order(plan["nets"], first))
-        attempts.append({"lanes": lanes, "rounds": router.iterations, "clean": done})
-        print(f"ilex.sticks: {subckt.name} with {lanes} lanes: "
-              f"{'routed' if done else 'clashes'} after {router.iterations} rounds", file=sys.stderr)
-        if done:
-            break
-        conflicts = router.last_conflicts
-        for index, (low, high) in widen_at(columns, conflicts, tried):
+        try:
+            done = router.run(route_order(plan["nets"], first))
+        except RouteError as error:
+            attempts.append({"lanes": lanes, "rounds": router.iterations, "clean": False, "unreached": error.net})
+            print(f"ilex.sticks: {subckt.name} with {lanes} lanes: {error} in round {router.iterations}",
+                  file=sys.stderr)
+            trouble = str(error)
+            places = terminal_lanes(plan["nets"][error.net])
+        else:
+            attempts.append({"lanes": lanes, "rounds": router.iterations, "clean": done})
+            print(f"ilex.sticks: {subckt.name} with {lanes} lanes: "
+                  f"{'routed' if done else 'clashes'} after {router.iterations} rounds", file=sys.stderr)
+            if done:
+                break
+            trouble = f"elements {sorted(router.last_conflicts)[:6]} clash"
+            places = {key[1] for key in router.last_conflicts}
+        for index, (low, high) in widen_at(columns, places, tried):
             tried[index] = tried.get(index, 0) + 1
-            # open the closed columns of the clash, else add a lane pair at the boundary
+            # open the closed columns there, else add a lane pair at the boundary
             closed = [k for k, column in enumerate(columns) if low <= column["lane"] <= high and not column.get("open")]
             for k in closed:
                 columns[k]["open"] = True
             if not closed:
                 widened[index] = widened.get(index, 0) + 1
     else:
-        raise RouteError(f"{subckt.name}: routing still clashes after {WIDENINGS} widenings "
-                         f"(elements {sorted(conflicts)[:6]})")
+        tried_lanes = ", ".join(str(item["lanes"]) for item in attempts)
+        raise RouteError(f"{subckt.name}: routing still fails after {WIDENINGS} widenings "
+                         f"(lanes tried {tried_lanes}), last with {trouble}")
 
     pairs = list(zip(columns, columns[1:]))
     return {
@@ -636,8 +657,9 @@ def breaks_between(left, right, row):
     return a is not None and b is not None and a["right"] != b["left"]
 
 
-def text(sticks, least=None):
-    """A review print of the columns and routes; gates longer than LEAST (nm) show their length."""
+def text(sticks, least=None, metal2=None):
+    """A review print of the columns and routes; gates longer than LEAST (nm) show their length, and METAL2
+    gives the reason for Metal2 straps."""
     figures = sticks["density"]
     lines = [f"{sticks['cell']}: {figures['sites']} sites ({figures['width'] / 1000:.2f} um), "
              f"{figures['transistors']} transistors, {figures['sites_per_transistor']:.2f} sites per transistor, "
@@ -646,7 +668,9 @@ def text(sticks, least=None):
              f"{len(sticks['columns'])} columns, {sticks['grid']['lanes']} lanes, "
              f"breaks pmos {sticks['breaks']['pmos']} nmos {sticks['breaks']['nmos']}"]
     if sticks["plan"].get("metal2"):
-        lines.append(f"Metal2 straps allowed: {METAL2_CELLS[sticks['cell']]}")
+        if not metal2:
+            raise SticksError(f"{sticks['cell']}: the plan allows Metal2 straps, but no reason was given for them")
+        lines.append(f"Metal2 straps allowed: {metal2}")
     for row in (PMOS, NMOS):
         cells = []
         for column in sticks["columns"]:
@@ -673,7 +697,8 @@ def text(sticks, least=None):
 
 
 def cell_file(cdl_path, explicit):
-    """Inner nets to label and nets to route first, from the cell JSON beside build/cdl if there is one."""
+    """Inner nets to label, nets to route first and the reason for Metal2 straps (None if the cell has none),
+    from the cell JSON beside build/cdl if there is one."""
     if explicit:
         path = Path(explicit)
         if not path.is_file():
@@ -681,12 +706,15 @@ def cell_file(cdl_path, explicit):
     else:
         path = Path(cdl_path).parent.parent / "cells" / (Path(cdl_path).stem + ".json")
         if not path.is_file():
-            return [], []
+            return [], [], None
     try:
         record = json.loads(path.read_text())
     except ValueError as error:
         raise SticksError(f"cell file {path} is not valid JSON: {error}") from None
-    return list(record.get("labels", [])), list(record.get("route_first", []))
+    metal2 = record.get("metal2")
+    if metal2 is not None and (not isinstance(metal2, str) or not metal2.strip()):
+        raise SticksError(f"cell file {path}: metal2 must give the reason for Metal2 straps as text, not {metal2!r}")
+    return list(record.get("labels", [])), list(record.get("route_first", [])), metal2
 
 
 def report(paths):
@@ -729,23 +757,23 @@ def main(argv=None):
     parser.add_argument("--text", help="review print to write")
     parser.add_argument("--rules", default="build/kit/rules.json")
     parser.add_argument("--frame", default="build/kit/frame.json")
-    parser.add_argument("--cell-json", help="cell JSON with the labels and the nets to route first "
-                                             "(default: build/cells/CELL.json)")
+    parser.add_argument("--cell-json", help="cell JSON with the labels, the nets to route first and the reason "
+                                             "for Metal2 straps (default: build/cells/CELL.json)")
     args = parser.parse_args(argv)
     try:
         rules = read_rules(args.rules)
         frame = read_frame(args.frame)
         grid = Grid(rules, frame)
         subckt = cdl.read(args.cdl)
-        labels, first = cell_file(args.cdl, args.cell_json)
-        sticks = build(subckt, grid, labels, first)
+        labels, first, metal2 = cell_file(args.cdl, args.cell_json)
+        sticks = build(subckt, grid, labels, first, metal2)
+        review = text(sticks, grid.rules["Gat_a"], metal2)
     except (cdl.CdlError, InputError, SticksError, RouteError) as error:
         print(f"ilex.sticks: error: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sticks, indent=1) + "\n")
-    review = text(sticks, grid.rules["Gat_a"])
     if args.text:
         Path(args.text).parent.mkdir(parents=True, exist_ok=True)
         Path(args.text).write_text(review)

@@ -89,6 +89,7 @@ def test_flipflop_reads_back_and_matches_the_module(tmp_path):
     assert record["transistors"] == len(subckt.devices)
     assert {"h", "hr", "hb", "hbr", "x", "xr", "xb", "xbr", "clkb_a", "clkb_b"} <= set(record["labels"])
     assert set(record["labels"]) <= subckt.nets()
+    assert isinstance(record["metal2"], str) and record["metal2"].strip()
 
 
 def test_flipflop_sizes_fit_the_row(tmp_path):
@@ -169,3 +170,32 @@ def test_route_first_reaches_the_cell_json(tmp_path):
     assert result.returncode == 0, result.stderr
     record = json.loads((tmp_path / "ilex_testinv_1.json").read_text())
     assert record["route_first"] == ["Y", "mid"]
+
+
+def test_metal2_reason_reaches_the_cell_json(tmp_path):
+    reason = "the test inverter keeps a free Metal2 landing above every pad"
+    write_inverter(tmp_path, description=dict(GOOD, metal2=reason))
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "ilex_testinv_1.json").read_text())
+    print(f"metal2: {record['metal2']}")
+    assert record["metal2"] == reason
+
+
+def test_cell_without_metal2_has_no_reason(tmp_path):
+    write_inverter(tmp_path)
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "ilex_testinv_1.json").read_text())
+    print(f"keys: {sorted(record)}")
+    assert "metal2" not in record
+
+
+@pytest.mark.parametrize("reason", ["", "   ", True, 53, ["straps"]])
+def test_metal2_that_is_no_reason_stops(tmp_path, reason):
+    path = write_inverter(tmp_path, description=dict(GOOD, metal2=reason))
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert str(path) in result.stderr and "description metal2 must give the reason" in result.stderr
+    assert not (tmp_path / "ilex_testinv_1.json").exists()

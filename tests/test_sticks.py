@@ -1,5 +1,10 @@
 """Stick planner tests"""
 import json
+import os
+import re
+import subprocess
+import sys
+import warnings
 from pathlib import Path
 
 import pytest
@@ -7,7 +12,9 @@ import pytest
 from ilex import cdl, sticks
 from ilex.place import NMOS, PMOS, Grid, InputError, read_frame, read_rules
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+METAL2_KINDS = {"n", "nh", "nv", "v"}
 
 
 @pytest.fixture(scope="module")
@@ -219,3 +226,151 @@ def test_route_order_puts_the_named_nets_first(first, expected):
     order = sticks.route_order(nets, first)
     print(f"first {first}: {order}")
     assert order == expected
+
+
+def test_gate_shut_in_by_its_neighbours_routes_after_widening(grid):
+    # The middle gate B of three stacked columns sits one poly space from its neighbours with uncontacted
+    # diffusions between them, so no gate contact fits beside it until a lane pair moves them apart.
+    result = plan(grid, "ilex_try_stack3")
+    for attempt in result["routing"]:
+        print(attempt)
+    first, last = result["routing"][0], result["routing"][-1]
+    assert first["unreached"] == "B" and not first["clean"]
+    assert last["clean"] and "unreached" not in last
+    assert last["lanes"] > first["lanes"]
+
+
+def test_terminal_lanes_take_gates_and_the_gates_beside_a_diffusion():
+    terminals = [{"kind": "gate", "name": "MN0.g", "nodes": [[5, 0], [5, 1]]},
+                 {"kind": "diff", "name": "pmos.10", "lanes": [10, 12]},
+                 {"kind": "pin", "name": "A.pin"}, {"kind": "rail", "name": "VDD", "side": "VDD"}]
+    lanes = sticks.terminal_lanes(terminals)
+    print(f"lanes {sorted(lanes)}")
+    assert lanes == {5, 9, 10, 11, 12, 13}
+    assert sticks.terminal_lanes([{"kind": "pin", "name": "A.pin"}]) == set()
+
+
+def test_net_that_no_widening_helps_stops_in_one_line(kit_files, tmp_path, grid):
+    # Both rows of the transmission gate are as wide as the rows allow. The NMOS gate's poly then meets
+    # activ on every side and a contact in the channel comes too near the PMOS gate, at any cell width.
+    source = CASES / "sticks" / "ilex_try_tgate_full.cdl"
+    widths = {device.name: round(device.w * 1000) for device in cdl.read(source).devices}
+    assert widths["MN0"] == grid.max_width(NMOS) and widths["MP0"] == grid.max_width(PMOS)
+    out = tmp_path / "out.json"
+    print(f"running python -m ilex.sticks on {source.name}")
+    result = subprocess.run([sys.executable, "-m", "ilex.sticks", str(source), "--out", str(out),
+                             "--rules", str(kit_files[0]), "--frame", str(kit_files[1])],
+                            cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    errors = [line for line in result.stderr.splitlines() if line.startswith("ilex.sticks: error:")]
+    assert len(errors) == 1 and result.stderr.rstrip("\n").endswith(errors[0])
+    message = errors[0]
+    assert f"ilex_try_tgate_full: routing still fails after {sticks.WIDENINGS} widenings" in message
+    assert "net G cannot reach all its terminals" in message
+    tried = [int(count) for count in re.search(r"lanes tried ([0-9, ]+)\)", message).group(1).split(", ")]
+    print(f"lanes tried {tried}")
+    assert len(tried) == sticks.WIDENINGS + 1
+    assert tried == sorted(tried) and tried[-1] > tried[0]
+    assert not out.exists()
+
+
+def sticks_of_inverter(kit_files, folder, record):
+    """Sticks and review print of the test inverter with the cell JSON RECORD."""
+    cell_json = folder / "cell.json"
+    cell_json.write_text(json.dumps(record))
+    out, review = folder / "out.json", folder / "out.txt"
+    code = sticks.main([str(CASES / "layout" / "ilex_try_inv_1.cdl"), "--out", str(out), "--text", str(review),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1]), "--cell-json", str(cell_json)])
+    assert code == 0
+    return json.loads(out.read_text()), review.read_text()
+
+
+def test_metal2_reason_comes_from_the_cell_json(kit_files, tmp_path):
+    reason = "a reason that only this test gives"
+    result, review = sticks_of_inverter(kit_files, tmp_path, {"labels": [], "route_first": [], "metal2": reason})
+    print(review.splitlines()[2])
+    assert result["plan"]["metal2"] is True
+    assert f"Metal2 straps allowed: {reason}\n" in review
+
+
+def test_cell_without_metal2_gets_none(kit_files, tmp_path):
+    result, review = sticks_of_inverter(kit_files, tmp_path, {"labels": [], "route_first": []})
+    kinds = {key[0] for keys in result["routes"].values() for key in keys}
+    print(f"route elements {sorted(kinds)}")
+    assert result["plan"]["metal2"] is False
+    assert "Metal2" not in review
+    assert not kinds & METAL2_KINDS
+
+
+@pytest.mark.parametrize("text, says", [('{"metal2": ""}', "metal2 must give the reason"),
+                                         ('{"metal2": 7}', "metal2 must give the reason"),
+                                         ('{"metal2": ', "is not valid JSON")])
+def test_metal2_that_is_no_reason_stops(kit_files, tmp_path, capsys, text, says):
+    cell_json = tmp_path / "cell.json"
+    cell_json.write_text(text)
+    code = sticks.main([str(CASES / "layout" / "ilex_try_inv_1.cdl"), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1]), "--cell-json", str(cell_json)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert str(cell_json) in error and says in error
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_review_of_metal2_plan_without_reason_stops(grid):
+    result = plan(grid, "ilex_try_inv3_1")
+    result["plan"]["metal2"] = True
+    with pytest.raises(sticks.SticksError, match="no reason was given"):
+        sticks.text(result)
+
+
+def one_finger_master(folder):
+    """Copy of the flip-flop's cell file whose master C-element PMOS is one finger."""
+    text = (ROOT / "cells" / "ilex_dfsei_1.py").read_text()
+    assert re.search(r'"master": \{[^}]*"p_fingers": 2', text), "the master PMOS is no longer two fingers"
+    # drop the key after SIZES, so every size still comes from the cell file
+    change = '\nSIZES["master"] = {key: value for key, value in SIZES["master"].items() if key != "p_fingers"}\n'
+    head, tail = text.split("\n\ndef build(", 1)
+    (folder / "ilex_dfsei_1.py").write_text(head + "\n" + change + "\n\ndef build(" + tail)
+
+
+def test_miss_flipflop_with_one_finger_master_pmos(kit_files, tmp_path, capsys):
+    # Listed miss: with the master PMOS at one finger, xb first cannot reach its terminals, the widening
+    # then reaches it, but the clashes outlast the widening count. Takes some minutes.
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    one_finger_master(cells)
+    print("exporting ilex_dfsei_1 with a one-finger master PMOS")
+    exported = subprocess.run(
+        [str(ROOT / ".venv-hdl21" / "bin" / "python"), "-m", "ilex.export", "ilex_dfsei_1", "--cells", str(cells),
+         "--cdl", str(tmp_path / "ilex_dfsei_1.cdl"), "--json", str(tmp_path / "ilex_dfsei_1.json")],
+        cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert exported.returncode == 0, exported.stderr
+    master = [device for device in cdl.read(tmp_path / "ilex_dfsei_1.cdl").devices
+              if device.kind == "pmos" and re.search(r"_p[12]\b", device.source + " " + device.drain)]
+    print(f"{len(master)} master PMOS, fingers {sorted({device.ng for device in master})}")
+    assert master and all(device.ng == 1 for device in master)
+
+    print("planning its sticks")
+    code = sticks.main([str(tmp_path / "ilex_dfsei_1.cdl"), "--out", str(tmp_path / "out.json"),
+                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1]),
+                        "--cell-json", str(tmp_path / "ilex_dfsei_1.json")])
+    error = capsys.readouterr().err
+    print(error)
+    assert "Traceback" not in error
+    if code == 0:
+        print("the one-finger flip-flop routes, so this is no longer a miss")
+        assert json.loads((tmp_path / "out.json").read_text())["routing"][-1]["clean"]
+        return
+
+    # stop only after the widening count, with every lane count tried
+    last = error.strip().splitlines()[-1]
+    assert code == 1
+    assert re.match(rf"ilex.sticks: error: ilex_dfsei_1: routing still fails after {sticks.WIDENINGS} widenings "
+                    rf"\(lanes tried [0-9, ]+\), last with ", last), last
+    assert len(re.search(r"lanes tried ([0-9, ]+)\)", last).group(1).split(", ")) == sticks.WIDENINGS + 1
+    print(f"MISS: {last}")
+    # show the miss in the summary of every run, which pytest -q keeps
+    warnings.warn(f"listed miss: {last}")
