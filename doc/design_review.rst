@@ -1,9 +1,11 @@
 Design review findings
 ======================
 
-The plan of ilex-stack was examined once before any design work, and a second time later by reading the
-plan and the specification. This page keeps each finding, the change that answers it and the test, run or
-pending row that covers it. A pending row is a line of ``signoff/pending``, which CI prints on every run.
+The plan of ilex-stack was examined before any design work, again by reading the plan and the
+specification, and then after the first cell, after the core cells and after the pin-shape change. This
+page keeps each finding, the change that answers it and the test, run or pending row that covers it. A
+row of something built names its test or run, and a row of something planned names its pending row, a
+line of ``signoff/pending``, which CI prints on every run.
 
 First review
 ------------
@@ -21,19 +23,23 @@ First review
      - The flip-flop cannot write a 1 from floating transfer nodes, because h only reaches
        VDD Cx/(Cx + Ch) once T0 closes.
      - high
-     - Each branch has a master latch (an inverter and a clocked feedback inverter), so x and xr stay
-       driven while CLK is high. The deviation from the paper's 24 transistors is recorded with the
-       final count.
+     - Each branch has a master latch, an inverter from x to xb and a clocked C-element of xb and xbr
+       that drives x while CLK is high, so x and xr stay driven. A first cut with a clocked feedback
+       inverter was rejected (second review, case 1). The cell has 46 transistors against the paper's
+       24, as the hardening notes record.
      - The write bench (``make writebench``) at both corners and both clock slews, which gates the
        layout. Sign-off check logic passes on the extracted cell against its Verilog model at both
        corners. Check arcs is the pending row ``ilex:arcs``.
    * - 2
      - The CI budget did not close with one deck per characterisation run.
      - high
-     - One ngspice session for each corner, re-run with alterparam. SEU in four workers, pair study at the
-       typical corner only in CI.
-     - The stage times that ``.ci/run`` prints. Characterisation and the SEU study are pending rows
-       ``roadmap:step:characterisation`` and ``roadmap:study:seu_single``.
+     - Characterisation is planned as one ngspice session for each cell and corner, side by side on the
+       cores, each cell loaded once and re-run with alterparam (finding 18). The pair study and the edge
+       window are planned for ``make study``, outside CI (finding 12). The project's own runs already
+       use one thread each and a pool sized from the cores (``ilex/spice.py``).
+     - The stage times that ``.ci/run`` prints. Characterisation and the studies are pending rows
+       ``roadmap:step:characterisation``, ``roadmap:study:seu_single``, ``roadmap:study:pair_strikes``
+       and ``roadmap:study:edge_window``.
    * - 3
      - A sweep to 200 uA cannot tell a hardened cell from a plain one.
      - high
@@ -45,10 +51,12 @@ First review
      - high
      - The hr to h short is a Metal1 bridge in the layout, and the probed inner nets carry Metal1 labels
        (h, hr, hb, hbr, x, xr, xb, xbr, clkb_a, clkb_b). A fault's build remakes only its cell's CDL or GDS.
-     - The labels are checked by the layout tests. Sign-off check faults plants the A1 and B1 swap in
-       ilex_aoi22_2 twice: the remade CDL fails the equivalence step with the swapped pins named, and
-       the remade CDL and GDS fail check logic. The short is the pending row
-       ``roadmap:fault:short_hr_to_h``.
+     - ``tests/test_layout.py`` checks inner labels on a test latch (``test_inner_labels``) and the ten
+       labels of the built ilex_dfsei_1 (``test_flip_flop_labels``: each on Metal1, off the pins, no two
+       on one Metal1 piece). Sign-off check faults plants the A1 and B1 swap in ilex_aoi22_2 twice: the
+       remade CDL fails the equivalence step with the swapped pins named, and the remade CDL and GDS
+       fail check logic. The short, which will show that the labelled names survive a layout fault, is
+       the pending row ``roadmap:fault:short_hr_to_h``.
    * - 5
      - Yosys cannot read the kit's Verilog, so the name check could not run.
      - high
@@ -153,10 +161,12 @@ work, and worked cases through them.
      - CI could not end within 60 minutes on 2 cores, because the SEU cases with bisection, the pair
        study and the edge window add thousands of transients.
      - high
-     - The 2-core budget is 58 minutes. The pair study and the edge window run in ``make study``,
-       outside CI. One current grid serves both sweeps, bisection runs only where a case flips, and
-       worker pools take their size from the core count.
-     - The stage times that ``.ci/run`` prints. The studies are pending rows ``roadmap:study:*``.
+     - The 2-core budget is 58 minutes. The pair study and the edge window are planned for ``make
+       study``, outside CI, with one current grid for both sweeps and bisection only where a case flips.
+       Worker pools take their size from the cores that the process may use (``ilex/spice.py``).
+     - The stage times that ``.ci/run`` prints, and ``tests/test_spice.py``
+       (``test_pool_follows_the_affinity_mask``). ``make study`` and the studies are pending rows
+       ``roadmap:study:*``.
    * - 13
      - The synthesis proof would measure a flip-flop swap, because dfflibmap prefers ilex_dfsei_1 with
        fewer pins, and its read test would pass when ABC never saw the own cells.
@@ -178,9 +188,9 @@ work, and worked cases through them.
        the unrounded area.
      - medium
      - Each bound is rounded up to the next 0.01 um2 above its whole number of sites.
-     - ``signoff validate`` of the lock and sign-off check goals on every CI run. After the density
-       rework ilex_oai22_1 is exactly 7 sites (12.7008 um2 against 12.71) and passes. ilex_dfsei_1
-       misses its bound under the pending row ``ilex:goals:ilex_dfsei_1.area_um2``.
+     - Sign-off check lock, which compares the limits with the locked copy, and check goals, on every
+       CI run. After the density rework ilex_oai22_1 is exactly 7 sites (12.7008 um2 against 12.71) and
+       passes. ilex_dfsei_1 misses its bound under the pending row ``ilex:goals:ilex_dfsei_1.area_um2``.
    * - lane grid
      - The layout step put every gate and every diffusion on lanes one Metal1 pitch apart, so any two
        gates stood 0.68 um apart. ilex_dfsei_1 came to 60 sites for 46 transistors, where
@@ -192,8 +202,9 @@ work, and worked cases through them.
        where the router needs a track on its gate lane.
      - ``tests/test_spacing.py`` (spacings measured on a drawn cell, a wider Cnt_f, the lower bound
        worked out from the rule values), the sticks report build/sticks/report.txt and sign-off check
-       goals. ilex_dfsei_1 is 53 sites after the change, the combinational cells 7 to 20. The row marks a
-       finding of the density issue, not of the review.
+       goals. ilex_dfsei_1 came to 60 sites on the commit that brought the rule spacing (0e1d9ae) and to
+       53 sites on 0429dd6, and the combinational cells to 7 to 20 sites. The row marks a finding of the
+       density issue, not of the review.
    * - 16
      - One cell added later that fails characterisation would remove Liberty for every cell and stop CI
        before sign-off.
@@ -201,3 +212,113 @@ work, and worked cases through them.
      - Cells are characterised one by one, the library is assembled from those that finished, a failed
        cell is listed in build/lib/failed.txt, and sign-off then fails its items.
      - Not built yet. Pending row ``roadmap:step:characterisation``.
+
+Review of the changes after the core cells
+------------------------------------------
+
+The plan was changed after the seven core cells landed: one ngspice runner for the project's own runs,
+corners read from the locked limits, a recovery-time figure in the hardening study, the flip-flop as
+re-sized with 52 fingers, and the measured CI stage times. One reviewer read the requirements, the plan
+and the changes, and worked cases through them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 17
+     - The benches that gate CI cannot use the own runner, and a runner-driven SEU bench would judge a
+       stale netlist under a planted fault, because the fault's build remakes only the GDS.
+     - high
+     - The ``[[bench]]`` decks (long_high, speed) stay with ``signoff run``, which supplies their models
+       and netlists. A bench that needs the runner's searches is to be a command bench that takes
+       ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` from the command. ``ilex/spice.py`` writes the same
+       model lines as the sign-off's decks.
+     - ``tests/test_spice.py`` (``test_header_equals_the_signoff_deck``) runs ``signoff sim
+       signoff/ilex.toml long_high --schematic`` and compares the header of each corner's run.sp with the
+       runner's, line by line. The SEU command bench and the planted short are pending rows
+       ``roadmap:study:seu_single`` and ``roadmap:fault:short_hr_to_h``.
+   * - 18
+     - One ngspice session per corner loses the corner for every cell when one value is missing, and caps
+       the pool at two workers.
+     - high
+     - One session for each cell and corner, side by side on the cores. Probes that are meant to fail are
+       listed as expected failures, and a failed cell goes to build/lib/failed.txt.
+     - Pending row ``roadmap:step:characterisation``. The runner's parser already takes the list of
+       measures that may fail (``tests/test_spice.py``, ``test_parser_gives_none_for_an_expected_failure``
+       and ``test_parser_refuses_an_unexpected_failure``).
+   * - 19
+     - The recovery time has no value when no hold node leaves its band, or when the data flips.
+     - medium
+     - Recovery is 0 where no hold node left its band, and a case whose data flips has none and counts as
+       a flip. It is a figure of ``make study``, not a gate.
+     - Pending row ``roadmap:study:recovery_time``, whose tests are to cover both cases.
+   * - 20
+     - The plan's recovery figures had no recorded run, and its account of the slow case contradicted
+       the mechanism it gave.
+     - medium
+     - The extracted cell of c3a1bd6 was struck at the slow corner with 400 uA, 2 ns before CLK falls. h
+       was back above 90 % of VDD 3.65 ns after the strike, and Q never moved. Until CLK falls T2 ties h
+       to x, and after it the keepers restore h alone.
+     - The transient run recorded with these figures in the plan's hardening study. The project keeps no
+       bench for it yet, and ``roadmap:study:recovery_time`` is to measure it.
+   * - 21
+     - The 2-core column of the CI budget had never been measured.
+     - medium
+     - CI is run pinned to two cores with taskset at each review and in the issues that add a stage. Worker
+       pools take their size from the cores that the process may use (``os.sched_getaffinity``).
+     - ``tests/test_spice.py`` (``test_pool_follows_the_affinity_mask``) and the stage times of
+       ``.ci/run``.
+
+Review of the pin-shape change
+------------------------------
+
+After a trial block with the seven cells, the plan gained a pin-access figure, a pin-shape rule and a
+routed comparison with kit cells. One reviewer read the change against the requirements, the plan and the
+trial's reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 22
+     - A rule that keeps own pins away from the cell edge cannot make the routed block DRC-clean, because
+       24 of 283 kit signal pins lie closer than 0.23 um to an edge and a decap placed after detailed
+       routing meets their via landings (M1.b).
+     - high
+     - The block's filler after routing is sg13g2_fill_1 and sg13g2_fill_2, which carry only rails. The
+       own edge rule is dropped.
+     - Pending rows ``ilex:routed`` and ``roadmap:step:block``, where sign-off runs the kit's DRC on the
+       block.
+   * - 23
+     - The pin rule had no number, and the offset count alone does not explain the violations.
+     - medium
+     - Pin limits are to come from violations per pin against the landing span and offset count over
+       every cell of a routed comparison, and then hold in the LEF report.
+     - Pending rows ``roadmap:step:pin_access`` and ``roadmap:study:routed_comparison``.
+   * - 24
+     - One seed per form cannot separate the causes, and the forms disagree on their own metrics.
+     - medium
+     - Three seeds per form, and a third form with the own flip-flop kept and the gates replaced.
+     - Pending row ``roadmap:study:routed_comparison``.
+   * - 25
+     - The comparison cannot run on the CI block, which holds too few of the crowded instances.
+     - medium
+     - A probe-sized block of its own in ``make study``, about 80 minutes per seed of all forms on 4
+       threads.
+     - Pending row ``roadmap:study:routed_comparison``.
+   * - 26
+     - The Metal2 pitch had no stated source, and the kit's tech LEF gives a pitch that leaves one offset.
+     - low
+     - Pitch and offset are read from the platform's make_tracks.tcl, and the step stops if it cannot read
+       them.
+     - Pending row ``roadmap:step:pin_access``, whose LEF report tests are to cover a missing tracks file.

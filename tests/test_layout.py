@@ -11,6 +11,7 @@ from ilex.layers import layer
 from ilex.place import read_frame
 
 CASES = Path(__file__).parent / "cases" / "layout"
+BUILD = Path(__file__).resolve().parent.parent / "build"
 CELLS = ["ilex_try_inv_1", "ilex_try_nand2_1", "ilex_try_latch_1"]
 
 
@@ -89,6 +90,33 @@ def test_inner_labels(built):
         point = labels[net]
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         assert (probe & pins).is_empty(), f"inner label {net} sits on a pin shape"
+
+
+def test_flip_flop_labels():
+    # the built cell of make layout, so that a stale or missing GDS fails here too
+    gds_path = BUILD / "gds" / "ilex_dfsei_1.gds"
+    cell_path = BUILD / "cells" / "ilex_dfsei_1.json"
+    for path in (gds_path, cell_path):
+        assert path.is_file(), f"{path} does not exist, run make layout first"
+    wanted = json.loads(cell_path.read_text())["labels"]
+    gds, top = read(gds_path)
+    labels = texts(gds, top, "Metal1.text")
+    pins = shapes(gds, top, "Metal1.pin")
+    pieces = list(shapes(gds, top, "Metal1").each())
+    print(f"ilex_dfsei_1: labels {', '.join(sorted(set(labels) - {'Q', 'CLK', 'D', 'VDD', 'VSS'}))}")
+
+    # each label on Metal1, off the pins, and no two on one Metal1 piece
+    owners = {}
+    for net in wanted:
+        assert net in labels, f"ilex_dfsei_1: no Metal1 label {net}"
+        point = labels[net]
+        probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+        assert (db.Region(probe) & pins).is_empty(), f"inner label {net} sits on a pin shape"
+        touched = [index for index, piece in enumerate(pieces) if piece.touches(probe)]
+        assert touched, f"inner label {net} is not on Metal1"
+        for index in touched:
+            assert index not in owners, f"labels {owners.get(index)} and {net} sit on one Metal1 piece"
+            owners[index] = net
 
 
 @pytest.mark.parametrize("cell", CELLS)

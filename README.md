@@ -1,35 +1,60 @@
 # ilex-stack
 
 ilex-stack is a standard-cell library for IHP SG13G2 whose cells sit in the same rows as the kit's
-sg13g2_stdcell cells. It adds what the kit lacks for space control logic: a flip-flop that survives a
-single-event upset (ilex_dfsei_1, after the hold stage of Rajaei's flip-flop) and complex and wide
-inverting gates. Every cell is generated from an Hdl21 netlist. The flow turns the netlist into sticks, a
-layout drawn with klayout.db, a LEF abstract, an extracted netlist, Liberty at two corners, a Verilog model
-and a datasheet. No kit cell is copied.
+sg13g2_stdcell cells. It adds what the kit lacks for space control logic: a flip-flop hardened against
+single-event upsets by design (ilex_dfsei_1, after the hold stage of Rajaei's flip-flop) and complex and
+wide inverting gates. Every cell is generated from an Hdl21 netlist. The flow turns the netlist into
+sticks, a layout drawn with klayout.db, a LEF abstract, an extracted netlist and a Verilog model of the
+declared function.
+
+Liberty at two corners, Verilog specify blocks and a datasheet for each cell are planned and not built
+yet (pending rows `roadmap:step:characterisation`, `roadmap:step:verilog` and `roadmap:step:datasheet`).
+Until Liberty exists, no synthesis tool, timer or router can use the library.
 
 ## Cells
 
 | Cell | Function | Width (sites) | State |
 |---|---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-immune | 53 | drawn, no Liberty yet |
-| ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 11 | drawn, no Liberty yet |
-| ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 20 | drawn, no Liberty yet |
-| ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 7 | drawn, no Liberty yet |
-| ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)), drive 2 | 13 | drawn, no Liberty yet |
-| ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2), drive 1 | 9 | drawn, no Liberty yet |
-| ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 18 | drawn, no Liberty yet |
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-hardened by design | 53 | drawn, no Liberty, SEU rows pending |
+| ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 11 | drawn, no Liberty |
+| ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 20 | drawn, no Liberty |
+| ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 7 | drawn, no Liberty |
+| ilex_oai22_2 | Y = !((A1\|A2)&(B1\|B2)), drive 2 | 13 | drawn, no Liberty |
+| ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2), drive 1 | 9 | drawn, no Liberty |
+| ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 18 | drawn, no Liberty |
 
-The widths are those of `make layout` on the commit that spaced gates by the kit's rules
-(build/sticks/report.txt, written by `make sticks-report`).
+The widths are those of build/sticks/report.txt in `bash .ci/run` on a clean clone of commit c3a1bd6. They
+first came out this way on commit 0429dd6. doc/cells.md compares them with the kit's cells.
 
-Every drawn cell passes the kit's DRC, LVS, extraction, the LEF check, abutment with the kit's cells and
-with each other, originality and the logic check against its Verilog model in `signoff run`. The widths
-are compared with the kit's cells in doc/cells.md. The flip-flop's clock-to-Q is at most 1.38 times that
-of sg13g2_dfrbp_1 at both corners (the speed bench of `signoff run` on the same commit,
-doc/hardening_notes.md).
+The flip-flop is hardened by its circuit: four C-elements hold the data, so that one struck node cannot
+overwrite the other three. No strike on the extracted cell has been judged yet, apart from the two
+long_high rows below. The specification's SEU rows (single_node_flips, single_node_cases, sweep_reach,
+hold_node_flips_2mA and control_flips) stay in signoff/pending until the SEU bench runs and passes them,
+so do not count on upset immunity before then.
 
-The list of what is not met yet is signoff/pending. It names every failing sign-off item and, under
-`roadmap:` keys, every planned cell, study and planted fault that is not built.
+## What the sign-off shows today
+
+These results come from `signoff run signoff/ilex.toml` in the same CI run of c3a1bd6.
+
+- Every drawn cell passes the kit's DRC rules that the sign-off runs, LVS, extraction, the LEF check,
+  abutment with the kit's cells and with each other, originality and the logic check of the extracted
+  netlist against its Verilog model at both corners.
+- The flip-flop's clock-to-Q is 1.3754 times that of sg13g2_dfrbp_1 at typ_1p20V_25C and 1.3601 times at
+  slow_1p08V_125C (the speed bench, both cells extracted, limit 1.6).
+- Strikes of 2 mA on h and hr in a 20 ns CLK-high phase flip nothing (the long_high rows, 4 cases at each
+  corner).
+
+The sign-off prints three notes that limit what these results mean.
+
+| Note of `signoff run` | Reason | Pending row |
+|---|---|---|
+| antenna rules are not run | The sign-off has no antenna check. A cell's antenna ratio depends on the wires that a router adds, so it can only be judged on a routed block, from the ANTENNAGATEAREA and ANTENNADIFFAREA that the LEF gives for every pin. | `roadmap:step:block_antenna` |
+| density rules run only on cells with density = true | Density rules judge the coverage of a finished tile. A lone cell can never meet them, and fill is added at the block and chip level, so no cell sets density = true. | none |
+| wire resistance is extracted only where parasitics = "rc" | The library uses the default C-only extraction, and characterisation must use the very netlist that the sign-off simulates. With parasitics = "rc" the clock-to-Q ratio rose to 1.3993 (typical) and 1.3755 (slow), because the flip-flop's rise grew from 297.0 ps to 302.2 ps at the typical corner (`signoff run` of the spec rows on a copy of c3a1bd6 with that one setting changed). | `roadmap:study:wire_resistance` |
+
+Only the verdict SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, because Liberty, the arcs,
+the routed block, the SEU rows and the flip-flop's area bound are not met. Each is a row of
+signoff/pending.
 
 ## Building and testing
 
@@ -41,11 +66,25 @@ make library    # venvs, kit frame and rules, netlists, name check, Verilog, equ
 make check      # the same stages, then the unit tests and the sign-off, each stage timed
 ```
 
-`make library` creates two venvs. `.venv` holds the flow's own packages (klayout, networkx,
-numpy, liberty-parser, pytest). `.venv-hdl21` holds Hdl21 and ihp-hdl21, which pin their own pydantic. Every
-step writes under `build/`, so you can rerun one step alone (`make layout`, `make lef`). When you mean to
-commit new views, `make views` copies the built CDL, LEF and Verilog into `views/`. The sign-off compares the
+`make library` creates two venvs. `.venv` holds the flow's own packages (klayout, networkx, numpy,
+liberty-parser, pytest). `.venv-hdl21` holds Hdl21 and ihp-hdl21, which pin their own pydantic. Every
+step writes under `build/`, so you can rerun one step alone (`make layout`, `make lef`). Each step
+depends on every module that it imports, because `python -m ilex.deps` writes these prerequisites into
+build/deps.mk from the imports, so an edit to any module remakes what it feeds. When you mean to commit
+new views, `make views` copies the built CDL, LEF and Verilog into `views/`. The sign-off compares the
 committed views with freshly built ones, so a stale view fails.
+
+The project's own ngspice runs (the write bench, the sizing and form studies and the tests) go through
+ilex/spice.py. It reads the corners from signoff/ilex.limits.toml, writes the same model lines as the
+sign-off's decks and runs one thread for each ngspice process, as many processes as the cores that the
+process may use.
+
+## Adding a cell
+
+The Makefile finds the cells in cells/, one Hdl21 file for each, and takes the combinational ones from
+each file's `description`. You add a cell by writing cells/ilex_NAME_N.py and naming it in
+`[library] cells` of signoff/ilex.toml. tests/test_make.py fails while the two lists differ. A cell that
+needs Metal2 straps says so, with the reason, under `metal2` in its description.
 
 ## Sign-off
 
@@ -56,14 +95,18 @@ specification and the planted faults). Only the verdict SIGNOFF PASS is signed o
 that everything that failed is listed in signoff/pending. signoff/ilex.limits.toml is the
 specification's part of the configuration and is locked, so never edit it.
 
+The list of what is not met yet is signoff/pending. It names every failing sign-off item and, under
+`roadmap:` keys, every planned cell, step, study and planted fault that is not built.
+
 ## Layout
 
 | Folder | What it holds |
 |---|---|
 | cells/ | one Hdl21 netlist for each cell, with its declared function |
 | ilex/ | the Python package of the flow |
-| benches/ | SPICE benches |
+| benches/ | SPICE benches and the reference netlists of the hardening notes |
+| scripts/ | the sizing and form studies, the stage timer and the remake of one cell for a planted fault |
 | signoff/ | sign-off configuration and the pending list |
 | views/ | committed CDL, LEF and Verilog, copied from build/ by `make views` |
 | doc/ | cell widths, the nor4_4 form study, hardening notes and the design review table |
-| tests/ | unit tests, own cases in tests/cases, files from elsewhere in tests/fixtures, planted faults in tests/faults |
+| tests/ | unit tests, own cases in tests/cases and planted faults in tests/faults |

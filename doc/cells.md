@@ -2,17 +2,17 @@
 
 Every ilex cell sits in the rows of sg13g2_stdcell, on the kit's 0.48 um by 3.78 um site. This page gives
 you the width of each drawn cell against two things you could place instead: the kit cell of the same
-class (about as many devices and fingers) and the composition of kit cells that gives the same function
-at the same drive.
+class (about as many devices and fingers) and the composition of kit cells that gives the same function at
+the same drive.
 
 ## Widths
 
-The widths come from `make layout` on the commit that added the gate spacing from the kit's rules
-(build/sticks/report.txt, which `make sticks-report` writes) and agree with the area that the goals
-check of `signoff run signoff/ilex.toml` reports on the same commit. Kit widths are the SIZE lines of the
-kit's sg13g2_stdcell LEF. The bound is the [[goal]] of the locked limits, in whole sites. The lower bound
-is the width that the cell's fingers and fewest diffusion breaks allow with every shared diffusion left
-uncontacted, so no layout of that netlist can be narrower.
+The widths come from build/sticks/report.txt (which `make sticks-report` writes) in `bash .ci/run` on a
+clean clone of commit c3a1bd6, and agree with the area that the goals check of `signoff run
+signoff/ilex.toml` reported in the same run. The cells first came to these widths on commit 0429dd6. Kit
+widths are the SIZE lines of the kit's sg13g2_stdcell LEF. The bound is the [[goal]] of the locked limits,
+in whole sites. The lower bound is the width that the cell's fingers and fewest diffusion breaks allow
+with every shared diffusion left uncontacted, so no layout of that netlist can be narrower.
 
 | Cell | Transistors | Width (sites) | Before the rework (sites) | Lower bound (sites) | Bound (sites) | Kit cell of the same class (sites) | Kit composition it replaces (sites) |
 |---|---|---|---|---|---|---|---|
@@ -28,14 +28,17 @@ Every combinational cell meets its bound. ilex_dfsei_1 does not, and its miss is
 `ilex:goals:ilex_dfsei_1.area_um2`. Its order crosses 7 nets at one column boundary, more than the 6
 Metal1 tracks that the layout step leaves for crossing nets. The layout step therefore opens every column
 to one Metal1 pitch from its contacts, so that Metal1 can run on every gate lane, and widens where the
-router still clashes. Its clock complements and hold nodes are routed first, which keeps clock-to-Q at
-1.38 times that of sg13g2_dfrbp_1. The cell also keeps its Metal2 straps, because on GatPoly and Metal1
-alone the router still clashed after 20 widenings (189 lanes) in a trial run. Every pin keeps a free
-Metal2 landing above its pad. The 52 fingers that the clock-to-Q row needs would come to about 45 sites
-even at the kit's density.
+router still clashes or where a net cannot reach its terminals. Its clock complements and hold nodes are
+routed first, which keeps clock-to-Q at 1.3754 times that of sg13g2_dfrbp_1 at the typical corner (the
+speed bench in the same CI run). The cell also keeps its Metal2 straps, as its description in
+cells/ilex_dfsei_1.py says. On GatPoly and Metal1 alone, the router of commit 0429dd6 still clashed after
+20 widenings (189 lanes) in a trial, and the sticks step that widens for unreachable nets still clashed
+after its 12 widenings (141 lanes) in a trial on this netlist. Every pin keeps a free Metal2 landing above
+its pad. The 52 fingers that the clock-to-Q row needs would come to about 45 sites even at the kit's
+density.
 
-Note that the compositions are one to two stages slower than a single complex gate, so they are not
-equal choices. The choice of the buffered form for ilex_nor4_4 is described in "ilex_nor4_4 form".
+Note that the compositions are one to two stages slower than a single complex gate, so they are not equal
+choices. The choice of the buffered form for ilex_nor4_4 is described in "ilex_nor4_4 form".
 
 ## How the layout step spaces gates
 
@@ -53,16 +56,17 @@ The values are for gates of 0.13 um. A longer gate adds half its extra length on
 
 A diffusion is contacted when a route reaches it or when it ends a row. A device's fingers are placed one
 by one, so they stand apart where that saves a break. Only fingers with one gate share a column, except
-transmission gates and left-over pairs that share a signal net, which form split columns. A split column is
-always open, because its two gate contacts cannot both sit in the channel at the least spacing. Gate
+transmission gates and left-over pairs that share a signal net, which form split columns. A split column
+is always open, because its two gate contacts cannot both sit in the channel at the least spacing. Gate
 contacts may sit centred on the gate, moved up or down, or moved sideways until the pad is flush with the
 gate's edge, and GatPoly may run across the channel between gates.
 
 ## Checks on every cell
 
-`signoff run signoff/ilex.toml` passes drc, lvs, pex, lef, original, abutment and logic on all seven cells.
-The abutment check places every pair of these cells in every flip beside each other and beside
-sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_dfrbp_2 and sg13g2_mux4_1. The logic check
-simulates the extracted netlists against the Verilog models at both corners. The switch-level equivalence
-step (`make equivalence`) compares the CDL of each combinational cell with its declared function and its
-Verilog model over every input vector.
+In the CI run of c3a1bd6, `signoff run signoff/ilex.toml` passed drc, lvs, pex, lef, original, abutment
+and logic on all seven cells. The drc check runs the kit's rules without the antenna and density rules,
+and the extraction has no wire resistance (see the README for the reasons). The abutment check places
+every pair of these cells in every flip beside each other and beside sg13g2_nand2_1, sg13g2_dfrbpq_1,
+sg13g2_fill_1, sg13g2_dfrbp_2 and sg13g2_mux4_1. The logic check simulates the extracted netlists against
+the Verilog models at both corners. The switch-level equivalence step (`make equivalence`) compares the
+CDL of each combinational cell with its declared function and its Verilog model over every input vector.

@@ -1,8 +1,11 @@
 # Hardening notes for ilex_dfsei_1
 
 These notes record the schematic runs that shaped the transfer stage of ilex_dfsei_1. Every run uses the
-kit's cornerMOSlv models at the two library corners, one ngspice thread per run, and the netlists named
-below. The strike study on the extracted layout comes later.
+kit's device models at the two corners of the locked limits, one ngspice thread per run, and the netlists
+named below. Since the benches moved onto ilex/spice.py, each deck loads the same model lines as the decks
+of `signoff run` (cornerMOSlv and the other corner libraries of the kit), and the figures of the write
+bench and the strike bench did not change. The strike study on the extracted layout is not built yet
+(pending rows `roadmap:study:seu_single` and `roadmap:study:seu_2mA`).
 
 ## Design
 
@@ -79,8 +82,9 @@ back to 0.
 | slow_1p08V_125C | 18.6 ps | 0.295 |
 | slow_1p08V_125C | 2.5074 ns | 0.062 |
 
-The ilex_dfsei_1 rows come from `make writebench` on the commit that re-sized the cell, and the
-first-size rows from the same command on the commit before it. The tristate-master rows come from
+The ilex_dfsei_1 rows come from `make writebench` in `bash .ci/run` on a clean clone of commit c3a1bd6.
+The netlist has not changed since commit 84bc822, which re-sized the cell. The first-size rows come from
+the same command on commit d320355, before the re-sizing. The tristate-master rows come from
 `python -m ilex.writebench benches/tristate_master_reference.cdl --out build/bench/write_tristate/tristate_master_reference.txt --reference none`.
 
 With the first sizes, writing a 1 is the slow direction. When T2 opens, x shares its charge with h, and
@@ -125,8 +129,8 @@ C-elements were therefore adopted, at a cost of four transistors over the first 
 The re-sized cell restores h more slowly, 3.0 ns after the strike at the typical corner and 4.4 ns at the
 slow corner, and at 13 ns the slow corner still has h and x on their way back (0.63 V and 0.57 V). The
 h and hr keepers now have L = 0.26 um, and the wider T2 and master devices add charge that they must
-return through T2. Q and both hb nodes held throughout. The ilex_dfsei_1 rows come from the first
-command above, run on the commit that re-sized the cell.
+return through T2. Q and both hb nodes held throughout. The ilex_dfsei_1 rows come from the first command
+above, run on commit c3a1bd6.
 
 ## Sizing for clock-to-Q
 
@@ -180,8 +184,8 @@ transistors), rounded up.
 | b_hb_two_hbr_small | master two fingers each side, hb 0.84/0.72 with NMOS two fingers, hbr 0.42/0.42 | 60 | 71 | 52 | 1.469/1.456 | 304/302 |
 
 The first-sizes row is `signoff sim signoff/ilex.toml speed` with the speed bench on the first layout. The
-chosen row is the speed bench of `signoff run` on the commit that re-sized the cell, and the other rows
-come from the copies described above. Drawn widths are the SIZE of each candidate's LEF. Against the
+chosen row is the speed bench of `signoff run` on commit 84bc822, which re-sized the cell, and the other
+rows come from the copies described above. Drawn widths are the SIZE of each candidate's LEF. Against the
 drawn ratios, the model was 3 % high for the chosen sizing, 4 % and 4 % low for one_finger and
 b_hb_two_hbr_small, and 11 % low for c_hb_nmos_two.
 
@@ -199,10 +203,10 @@ The master settling time (D to xb) grew from 151 ps to 159 ps at the typical cor
 
 The area bound is 40 sites. At the kit's density only the 46-finger sizings fit it, and they miss the
 speed row by a wide margin. The chosen 52 fingers come to about 45 sites at that density. Once gates were
-spaced by the kit's rules the cell came to 53 sites (from 61), with clock-to-Q 1.375 and 1.360 times that
-of sg13g2_dfrbp_1 at the typical and slow corners (297/279 ps rise/fall at the typical corner, `signoff
-run` on that commit), so ilex:goals:ilex_dfsei_1.area_um2 stays open. A faster, larger flip-flop would be
-a cell of its own.
+spaced by the kit's rules the cell came to 53 sites (from 61) on commit 0429dd6. In `bash .ci/run` on a
+clean clone of c3a1bd6 its clock-to-Q is 1.3754 and 1.3601 times that of sg13g2_dfrbp_1 at the typical and
+slow corners (297.0/278.9 ps rise/fall at the typical corner, the speed bench of `signoff run`), so
+ilex:goals:ilex_dfsei_1.area_um2 stays open. A faster, larger flip-flop would be a cell of its own.
 
 The layout step routes clkb_a, clkb_b, hb, h, hr and hbr before the other nets (route_first in the cell
 file), because nets routed first take the shortest paths. Two trial layouts during this change, made by
@@ -211,6 +215,12 @@ the cell came to 59 sites and a ratio of 1.597 at the slow corner, just inside t
 these nets first to 60 sites and 1.435. Note that the width and the ratio depend strongly on where the
 router widens the cell. Trial settings of the widening (three to eight places a round) gave 53 to 63 sites
 for the same netlist.
+
+With the master C-element PMOS devices at one finger and every other size as chosen, the sticks step
+used to stop at once because net xb could not reach its terminals. It now widens there as it does for a
+clash, and the net is reached, but the cell still clashes after the 12 widenings of the step (61 to 99
+lanes). tests/test_sticks.py keeps this case as a listed miss
+(`test_miss_flipflop_with_one_finger_master_pmos`), so you can see when a later router draws it.
 
 ### Model runs
 

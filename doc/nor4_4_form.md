@@ -53,18 +53,15 @@ scripts/nor4_form
 ```
 
 It fills benches/nor4_form.sp once for every form, corner, input slew, load and input (192 runs), runs
-ngspice with one thread in a folder of its own under build/study/nor4_form/ and at most four runs at once,
-and writes build/study/nor4_form/report.md. It takes about 90 s. The command exits non-zero when a run
-fails, a measure is missing or Y does not settle within 5 % of a rail before each edge.
+ngspice with one thread in a folder of its own under build/study/nor4_form/ and as many runs at once as
+the cores that the script may use, and writes build/study/nor4_form/report.md. It took about 90 s with
+four runs at once. The command exits non-zero when a run fails, a measure is missing or Y does not settle
+within 5 % of a rail before each edge.
 
 One input rises and falls on a straight ramp whose 20-80 % time is the input slew, and the other three
 inputs stay low. Y carries the load capacitor. The input slews are 18.6 ps and 174 ps, the first and third
-input transitions of the kit's Liberty tables, and the loads are 5 fF, 20 fF and 100 fF.
-
-| Corner | Section of cornerMOSlv | VDD | Temperature |
-|---|---|---|---|
-| typ_1p20V_25C | mos_tt | 1.20 V | 25 C |
-| slow_1p08V_125C | mos_ss | 1.08 V | 125 C |
+input transitions of the kit's Liberty tables, and the loads are 5 fF, 20 fF and 100 fF. The corners are
+the two of the locked limits (typ_1p20V_25C and slow_1p08V_125C), read by ilex/spice.py.
 
 Delays are taken from the input at VDD/2 to Y at VDD/2, and output slews between 20 % and 80 % of VDD on Y.
 The input capacitance is the charge drawn from the input source over each edge, divided by VDD and averaged
