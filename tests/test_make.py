@@ -219,13 +219,13 @@ def test_old_lef_rule_fails_the_check(tmp_path):
 def test_new_import_needs_the_fragment_remade(tmp_path):
     folder = copy_project(tmp_path)
     cell = cells_in(folder)[0]
-    hand = ["-f", str(CASES / "lef_by_hand.mk"), f"build/lef/{cell}.lef"]
+    fixed = ["-f", str(CASES / "lef_fixed_list.mk"), f"build/lef/{cell}.lef"]
     for made in (f"build/gds/{cell}.gds", f"build/cdl/{cell}.cdl", ".venv/.done"):
         (folder / made).parent.mkdir(parents=True, exist_ok=True)
         (folder / made).touch()
 
-    print("before the new import: the generated fragment and the hand-kept rule pass")
-    for arguments in (["lef"], hand):
+    print("before the new import: the generated fragment and the fixed-list rule pass")
+    for arguments in (["lef"], fixed):
         problems, runs, _, _ = check(folder, make(folder, "-pn", *arguments).stdout)
         show(problems)
         assert runs and not problems
@@ -243,8 +243,8 @@ def test_new_import_needs_the_fragment_remade(tmp_path):
     assert len(problems) == len([run for run in runs if run[1] == "ilex.lef"]) == len(cells_in(folder))
     assert all(problem.split(" misses ")[1].split() == ["ilex/kit.py"] for problem in problems)
 
-    print("the hand-kept rule fails")
-    problems, _, _, _ = check(folder, make(folder, "-pn", *hand).stdout)
+    print("the fixed-list rule fails")
+    problems, _, _, _ = check(folder, make(folder, "-pn", *fixed).stdout)
     show(problems)
     assert len(problems) == 1 and problems[0].split(" misses ")[1].split() == ["ilex/kit.py"]
 

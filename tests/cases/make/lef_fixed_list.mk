@@ -1,4 +1,4 @@
-# LEF rule with its module prerequisites listed by hand
+# LEF rule with a fixed list of module prerequisites, kept in the Makefile itself
 PY := .venv/bin/python
 
 build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl ilex/__init__.py ilex/cdl.py ilex/layers.py ilex/lef.py .venv/.done
