@@ -326,43 +326,25 @@ def test_review_of_metal2_plan_without_reason_stops(grid):
         sticks.text(result)
 
 
-def one_finger_master(folder):
-    """Copy of the flip-flop's cell file whose master C-element PMOS is one finger."""
-    text = (ROOT / "cells" / "ilex_dfsei_1.py").read_text()
-    assert re.search(r'"master": \{[^}]*"p_fingers": 2', text), "the master PMOS is no longer two fingers"
-    # drop the key after SIZES, so every size still comes from the cell file
-    change = '\nSIZES["master"] = {key: value for key, value in SIZES["master"].items() if key != "p_fingers"}\n'
-    head, tail = text.split("\n\ndef build(", 1)
-    (folder / "ilex_dfsei_1.py").write_text(head + "\n" + change + "\n\ndef build(" + tail)
-
-
-def test_miss_flipflop_with_one_finger_master_pmos(kit_files, tmp_path, capsys):
+def test_miss_flipflop_with_one_finger_master_pmos(one_finger):
     # Listed miss: with the master PMOS at one finger, xb first cannot reach its terminals, the widening
-    # then reaches it, but the clashes outlast the widening count. Takes some minutes.
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    one_finger_master(cells)
-    print("exporting ilex_dfsei_1 with a one-finger master PMOS")
-    exported = subprocess.run(
-        [str(ROOT / ".venv-hdl21" / "bin" / "python"), "-m", "ilex.export", "ilex_dfsei_1", "--cells", str(cells),
-         "--cdl", str(tmp_path / "ilex_dfsei_1.cdl"), "--json", str(tmp_path / "ilex_dfsei_1.json")],
-        cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
-    assert exported.returncode == 0, exported.stderr
-    master = [device for device in cdl.read(tmp_path / "ilex_dfsei_1.cdl").devices
+    # then reaches it, but the clashes outlast the widening count. The run starts with the session.
+    print("waiting for the sticks of ilex_dfsei_1 with a one-finger master PMOS")
+    steps = one_finger.wait()
+    for step in ("rules", "frame", "export"):
+        assert step in steps and steps[step][0] == 0, f"{step} failed: {steps.get(step)}"
+    master = [device for device in cdl.read(one_finger.folder / "ilex_dfsei_1.cdl").devices
               if device.kind == "pmos" and re.search(r"_p[12]\b", device.source + " " + device.drain)]
     print(f"{len(master)} master PMOS, fingers {sorted({device.ng for device in master})}")
     assert master and all(device.ng == 1 for device in master)
 
-    print("planning its sticks")
-    code = sticks.main([str(tmp_path / "ilex_dfsei_1.cdl"), "--out", str(tmp_path / "out.json"),
-                        "--rules", str(kit_files[0]), "--frame", str(kit_files[1]),
-                        "--cell-json", str(tmp_path / "ilex_dfsei_1.json")])
-    error = capsys.readouterr().err
+    assert "sticks" in steps, "the sticks step did not run"
+    code, error = steps["sticks"]
     print(error)
     assert "Traceback" not in error
     if code == 0:
         print("the one-finger flip-flop routes, so this is no longer a miss")
-        assert json.loads((tmp_path / "out.json").read_text())["routing"][-1]["clean"]
+        assert json.loads((one_finger.folder / "out.json").read_text())["routing"][-1]["clean"]
         return
 
     # stop only after the widening count, with every lane count tried
