@@ -187,7 +187,7 @@ def test_delays_agree_with_the_waveform(exported, tmp_path):
     times = [row[0] for row in rows]
     clock = [row[2 * writebench.WAVES.index("clk") + 1] for row in rows]
     q = [row[2 * writebench.WAVES.index("q") + 1] for row in rows]
-    half = VDD / 2
+    half = spice.corner("typ_1p20V_25C").vdd / 2
     values = parse((tmp_path / "typ_1p20V_25C_18p6ps" / "ngspice.out").read_text(), "")
 
     first_edge = crossing(times, clock, half, True, 0)
