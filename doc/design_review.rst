@@ -272,7 +272,10 @@ and the changes, and worked cases through them.
      - CI is run pinned to two cores with taskset at each review and in the issues that add a stage. Worker
        pools take their size from the cores that the process may use (``os.sched_getaffinity``).
      - ``tests/test_spice.py`` (``test_pool_follows_the_affinity_mask``) and the stage times of
-       ``.ci/run``.
+       ``.ci/run``. With the runner and the generated prerequisites, a clean clone took 726 s on 8 cores
+       (commit 8a9e5e6) and 1095 s pinned to two cores (commit 11a20b6), against 355 s and 465 s at
+       c3a1bd6 as the plan records them. The unit tests took 312 s and 379 s, and the sign-off 124 s and
+       393 s.
 
 Review of the pin-shape change
 ------------------------------
