@@ -149,11 +149,7 @@ def simulate(case, subckt, source, template, waves):
 
 def chosen(names):
     """Corners of the limits by name, all of them when NAMES is empty."""
-    table = spice.corners()
-    unknown = [name for name in names or () if name not in [corner.name for corner in table]]
-    if unknown:
-        raise BenchError(f"unknown corner {', '.join(unknown)}, not one of {', '.join(c.name for c in table)}")
-    return [corner for corner in table if not names or corner.name in names]
+    return [spice.corner(name) for name in names] if names else spice.corners()
 
 
 def run(netlist, out, corners=None, slews=None, reference=REFERENCE, waves=False, workers=None):

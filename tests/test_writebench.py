@@ -77,6 +77,13 @@ def test_command_exits_nonzero_on_fail(tmp_path):
     assert (tmp_path / "report.txt").read_text().splitlines()[-1] == "FAIL"
 
 
+def test_corner_not_in_the_limits_fails(tmp_path):
+    print("asking the write bench for a corner the limits do not have")
+    with pytest.raises(SpiceError, match="no corner typ_1p32V_m40C"):
+        writebench.run(CASES / "ilex_dfsei_1_no_t2.cdl", tmp_path / "report.txt", ["typ_1p32V_m40C"], ["18p6ps"],
+                       reference=None)
+
+
 def test_missing_netlist_names_it(tmp_path):
     with pytest.raises(cdl.CdlError, match="nothere.cdl"):
         one_case(tmp_path / "nothere.cdl", tmp_path)
