@@ -15,12 +15,12 @@ BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
 JOBS ?= $(shell nproc)
 DEPS := build/deps.mk
 
-.PHONY: setup library netlist verilog equivalence writebench frame rules names sticks sticks-report layout lef extract views test check signoff clean FORCE
+.PHONY: setup library netlist model verilog equivalence writebench frame rules names sticks sticks-report layout lef extract liberty datasheets views test check signoff clean FORCE
 .DELETE_ON_ERROR:
 # second expansion gives each netlist the imports of its own cell file
 .SECONDEXPANSION:
 
-library: setup frame rules names verilog equivalence writebench sticks-report lef extract
+library: setup frame rules names model equivalence writebench sticks-report lef extract liberty verilog datasheets
 
 # imports of each module and cell file (IMPORTS.ilex.X, IMPORTS.cells.CELL) and the combinational cells
 # (GATES), written by ilex.deps
@@ -28,11 +28,15 @@ ifneq ($(MAKECMDGOALS),clean)
 include $(DEPS)
 endif
 
+# one Liberty for each corner of the locked limits, which the fragment names
+LIBERTY := $(foreach c,$(CORNERS),build/lib/ilex_$(c).lib)
+LIBERTY_TYPICAL := build/lib/ilex_$(TYPICAL).lib
+
 # A module or cell file added or removed leaves every prerequisite older than the fragment, so the
 # fragment is remade whenever its list of files read differs from the files there are.
 ADDED := $(filter-out $(IMPORT_SOURCES),$(wildcard ilex/*.py cells/*.py))
 REMOVED := $(filter-out $(wildcard $(IMPORT_SOURCES)),$(IMPORT_SOURCES))
-$(DEPS): $(wildcard ilex/*.py cells/*.py $(IMPORT_SOURCES)) $(if $(ADDED)$(REMOVED),FORCE)
+$(DEPS): $(wildcard ilex/*.py cells/*.py $(IMPORT_SOURCES)) signoff/ilex.limits.toml $(if $(ADDED)$(REMOVED),FORCE)
 	$(PYTHON3) -m ilex.deps --out $@
 
 # venvs
@@ -70,15 +74,21 @@ names: build/names/report.txt
 build/names/report.txt: $(IMPORTS.ilex.names) $(foreach c,$(CELLS),build/cells/$(c).json) $(VENV)/.done
 	$(PY) -m ilex.names --out $@ $(foreach c,$(CELLS),build/cells/$(c).json)
 
-# Verilog models from the declared functions
+# Verilog models of the declared functions alone
+model: $(foreach c,$(CELLS),build/model/$(c).v)
+build/model/%.v: build/cells/%.json $(IMPORTS.ilex.verilog) $(VENV)/.done
+	$(PY) -m ilex.verilog $< --out-dir build/model
+
+# Verilog models with specify blocks from the typical Liberty. The rule is a static pattern, because a
+# plain pattern rule does not apply while the Liberty is missing and make would then keep old models silently.
 verilog: $(foreach c,$(CELLS),build/verilog/$(c).v)
-build/verilog/%.v: build/cells/%.json $(IMPORTS.ilex.verilog) $(VENV)/.done
-	$(PY) -m ilex.verilog $< --out-dir build/verilog
+$(foreach c,$(CELLS),build/verilog/$(c).v): build/verilog/%.v: build/cells/%.json $(LIBERTY_TYPICAL) $(IMPORTS.ilex.verilog) $(VENV)/.done
+	$(PY) -m ilex.verilog $< --liberty $(LIBERTY_TYPICAL) --out-dir build/verilog
 
 # switch-level equivalence of the combinational cells
 equivalence: build/equivalence/report.txt
-build/equivalence/report.txt: $(IMPORTS.ilex.equivalence) $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/verilog/$(c).v) $(VENV)/.done
-	$(PY) -m ilex.equivalence $(GATES) --cdl-dir build/cdl --cells-dir build/cells --verilog-dir build/verilog --out $@
+build/equivalence/report.txt: $(IMPORTS.ilex.equivalence) $(foreach c,$(GATES),build/cdl/$(c).cdl build/cells/$(c).json build/model/$(c).v) $(VENV)/.done
+	$(PY) -m ilex.equivalence $(GATES) --cdl-dir build/cdl --cells-dir build/cells --verilog-dir build/model --out $@
 
 # write bench of the flip-flop, which gates its layout
 writebench: build/bench/write/ilex_dfsei_1.txt
@@ -109,12 +119,25 @@ extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/ilex.toml
 	signoff extract signoff/ilex.toml $*
 
+# Liberty of every corner from the extracted cells; a cell that fails is left out and listed in failed.txt
+liberty: $(LIBERTY)
+$(LIBERTY) &: $(foreach c,$(CELLS),build/extracted/$(c).spice build/cdl/$(c).cdl build/cells/$(c).json build/lef/$(c).lef) $(IMPORTS.ilex.char) signoff/ilex.limits.toml $(VENV)/.done
+	$(PY) -m ilex.char $(CELLS) --out-dir build/lib --run-dir build/char
+
+# one-page datasheets from the Liberty file of every corner, the layout and the LEF
+DATASHEETS := $(foreach c,$(CELLS),build/datasheets/$(c).md)
+datasheets: $(DATASHEETS)
+$(DATASHEETS): build/datasheets/%.md: build/cells/%.json build/gds/%.gds build/lef/%.lef $(LIBERTY) signoff/ilex.limits.toml $(IMPORTS.ilex.datasheet) $(VENV)/.done
+	$(PY) -m ilex.datasheet $* --liberty-dir build/lib --json build/cells/$*.json --gds build/gds/$*.gds --lef build/lef/$*.lef --out-dir build/datasheets
+
 # committed views
-views: $(BUILT_VIEWS) $(foreach c,$(CELLS),build/verilog/$(c).v)
-	mkdir -p views/cdl views/lef views/verilog
+views: $(BUILT_VIEWS) $(foreach c,$(CELLS),build/verilog/$(c).v) $(LIBERTY) $(DATASHEETS)
+	mkdir -p views/cdl views/lef views/verilog views/lib doc/datasheets
 	cp build/cdl/*.cdl views/cdl/
 	cp build/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
+	cp $(LIBERTY) views/lib/
+	cp build/datasheets/* doc/datasheets/
 
 # tests and sign-off
 test: $(VENV)/.done
@@ -125,11 +148,13 @@ signoff: library
 
 # each stage timed, for CI and for you
 check: setup
-	scripts/stage netlists $(MAKE) --no-print-directory -j$(JOBS) netlist names verilog
+	scripts/stage netlists $(MAKE) --no-print-directory -j$(JOBS) netlist names model
 	scripts/stage equivalence $(MAKE) --no-print-directory equivalence
 	scripts/stage write-bench $(MAKE) --no-print-directory writebench
 	scripts/stage layout $(MAKE) --no-print-directory -j$(JOBS) frame rules sticks sticks-report layout lef
 	scripts/stage extraction $(MAKE) --no-print-directory extract
+	scripts/stage characterisation $(MAKE) --no-print-directory liberty
+	scripts/stage models-and-datasheets $(MAKE) --no-print-directory -j$(JOBS) verilog datasheets
 	scripts/stage unit-tests $(MAKE) --no-print-directory test
 	scripts/stage sign-off signoff run signoff/ilex.toml
 

@@ -4,6 +4,7 @@ from ilex.gates import and_or_invert
 description = {
     "kind": "combinational",
     "function": {"Y": "!(A1&A2 | B1&B2)"},
+    "kit_cell": "sg13g2_nor4_2",
 }
 
 ilex_aoi22_2 = and_or_invert("ilex_aoi22_2", [["A1", "A2"], ["B1", "B2"]], fingers=2)

@@ -12,6 +12,7 @@ description = {
     # Let the router close nets with Metal2 straps, which the LEF declares as obstructions.
     "metal2": "on GatPoly and Metal1 alone the router does not close this cell within its widening count, "
               "and every pin keeps a free Metal2 landing above its pad",
+    "kit_cell": "sg13g2_dfrbp_1",
 }
 
 # finger width (um) of each row, fingers and gate length of every device group

@@ -5,6 +5,8 @@ from ilex.gates import NMOS_WIDTH, PMOS_WIDTH
 description = {
     "kind": "combinational",
     "function": {"Y": "!(A|B|C|D)"},
+    # The kit cell of the same class is two sg13g2_nor4_2, and the datasheet compares with one of them.
+    "kit_cell": "sg13g2_nor4_2",
 }
 
 cell = Cell("ilex_nor4_4", ["Y"], ["A", "B", "C", "D"])

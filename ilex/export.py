@@ -12,6 +12,7 @@ GENERATOR = "ilex.export"
 DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 POWER = ("VDD", "VSS")
 KINDS = ("flipflop", "combinational")
+KIT_CELL = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class ExportError(RuntimeError):
@@ -147,7 +148,10 @@ def check_description(description, inputs, outputs, inner, path):
     if metal2 is not None and (not isinstance(metal2, str) or not metal2.strip()):
         raise ExportError(f"{path}: description metal2 must give the reason for Metal2 straps as text, "
                           f"not {metal2!r}")
-    return labels, first, metal2
+    kit_cell = description.get("kit_cell")
+    if kit_cell is not None and (not isinstance(kit_cell, str) or not KIT_CELL.match(kit_cell)):
+        raise ExportError(f"{path}: description kit_cell must name one kit cell, not {kit_cell!r}")
+    return labels, first, metal2, kit_cell
 
 
 def length(value):
@@ -188,7 +192,7 @@ def export(cell, cdl_path, json_path, cells_dir="cells"):
     found = devices(module, path)
     inputs, outputs = port_order(module, path)
     ports = outputs + inputs + list(POWER)
-    labels, first, metal2 = check_description(description, inputs, outputs, set(module.signals), path)
+    labels, first, metal2, kit_cell = check_description(description, inputs, outputs, set(module.signals), path)
     drive = re.search(r"_(\d+)$", cell)
     if not drive:
         raise ExportError(f"{path}: cell name {cell} has no drive suffix")
@@ -222,6 +226,8 @@ def export(cell, cdl_path, json_path, cells_dir="cells"):
         record["ff"] = description["ff"]
     if metal2 is not None:
         record["metal2"] = metal2
+    if kit_cell is not None:
+        record["kit_cell"] = kit_cell
     json_path = Path(json_path)
     json_path.parent.mkdir(parents=True, exist_ok=True)
     json_path.write_text(json.dumps(record, indent=2) + "\n")

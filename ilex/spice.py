@@ -356,11 +356,113 @@ def parse(stdout, stderr, source, names, may_fail=()):
         if text == "" and name in failed:
             values[name] = None
             continue
+        values[name] = number(name, text, source)
+    return values
+
+
+def number(name, text, where):
+    """The finite value TEXT of measure NAME."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"{where}: cannot read the value of {name}: {text!r}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{where}: the value of {name} is not a finite number: {text!r}")
+    return value
+
+
+# interactive sessions
+
+MARK = "@@ilex"
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+MEASURE_FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
+TROUBLE = re.compile(r"error|failed|aborted|timestep too small|singular|no convergence", re.IGNORECASE)
+
+
+class Session:
+    """One ngspice process in pipe mode with its circuit loaded once, run command by command."""
+
+    def __init__(self, folder, deck, files=None):
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            raise SpiceError("ngspice is not on PATH")
+        self.folder = prepare(folder, deck, files)
+        self.log = open(self.folder / "session.log", "w")
+        self.count = 0
+        env = environment()
+        # keep the line editor from echoing control codes into the output
+        env["TERM"] = "dumb"
+        self.process = subprocess.Popen([ngspice, "-p", DECK], cwd=self.folder, env=env, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(['set prompt=""'])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def command(self, lines, names=(), may_fail=()):
+        """Send LINES and return the values NAMES printed as 'name = value'; None for a measure in MAY_FAIL
+        that failed. Any other error or failure stops the session's caller."""
+        self.count += 1
+        mark = f"{MARK}{self.count}"
+        where = f"{shown(self.folder / 'session.log')}, command {self.count}"
+        text = "\n".join(list(lines) + [f"echo {mark}"]) + "\n"
+        self.log.write(f"### {self.count}\n{text}")
         try:
-            value = float(text)
-        except ValueError:
-            raise SpiceError(f"{source}: cannot read the value of {name}: {text!r}") from None
-        if not math.isfinite(value):
-            raise SpiceError(f"{source}: the value of {name} is not a finite number: {text!r}")
-        values[name] = value
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SpiceError(f"{where}: ngspice has stopped") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("\n".join(output) + "\n")
+                raise SpiceError(f"{where}: ngspice stopped before the end of the command")
+            if line.strip() == mark:
+                break
+            output.append(line.rstrip("\n"))
+        self.log.write("\n".join(output) + "\n")
+        return read_values(output, where, names, may_fail)
+
+
+def read_values(output, where, names=(), may_fail=()):
+    """Values of NAMES in session OUTPUT lines, refusing an error, a doubled or a garbled value."""
+    failed = set()
+    for line in output:
+        match = MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line)
+        if match:
+            failed.add(match.group(1))
+    for name in sorted(failed):
+        if name not in may_fail:
+            raise SpiceError(f"{where}: measure {name} failed")
+    for line in output:
+        if TROUBLE.search(line) and not (MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line)):
+            raise SpiceError(f"{where}: ngspice reported: {line.strip()}")
+
+    values = {}
+    for name in names:
+        found = [VALUE.match(line.strip()) for line in output]
+        found = [match.group(2) for match in found if match and match.group(1).lower() == name.lower()]
+        if name in failed:
+            if found:
+                raise SpiceError(f"{where}: measure {name} failed and still printed a value")
+            values[name] = None
+            continue
+        if len(found) != 1:
+            raise SpiceError(f"{where}: expected one line '{name} = value', found {len(found)}")
+        values[name] = number(name, found[0], where)
     return values

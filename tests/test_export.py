@@ -188,7 +188,7 @@ def test_cell_without_metal2_has_no_reason(tmp_path):
     assert result.returncode == 0, result.stderr
     record = json.loads((tmp_path / "ilex_testinv_1.json").read_text())
     print(f"keys: {sorted(record)}")
-    assert "metal2" not in record
+    assert "metal2" not in record and "kit_cell" not in record
 
 
 @pytest.mark.parametrize("reason", ["", "   ", True, 53, ["straps"]])
@@ -198,4 +198,23 @@ def test_metal2_that_is_no_reason_stops(tmp_path, reason):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert str(path) in result.stderr and "description metal2 must give the reason" in result.stderr
+    assert not (tmp_path / "ilex_testinv_1.json").exists()
+
+
+def test_kit_cell_reaches_the_cell_json(tmp_path):
+    write_inverter(tmp_path, description=dict(GOOD, kit_cell="sg13g2_inv_1"))
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "ilex_testinv_1.json").read_text())
+    print(f"kit_cell: {record['kit_cell']}")
+    assert record["kit_cell"] == "sg13g2_inv_1"
+
+
+@pytest.mark.parametrize("kit_cell", ["", "sg13g2_inv_1 sg13g2_inv_2", 1, ["sg13g2_inv_1"]])
+def test_kit_cell_that_names_no_cell_stops(tmp_path, kit_cell):
+    path = write_inverter(tmp_path, description=dict(GOOD, kit_cell=kit_cell))
+    result = export("ilex_testinv_1", tmp_path, cells=tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert str(path) in result.stderr and "description kit_cell must name one kit cell" in result.stderr
     assert not (tmp_path / "ilex_testinv_1.json").exists()

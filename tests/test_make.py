@@ -449,3 +449,35 @@ def test_fresh_dry_run_writes_only_the_fragment(tmp_path):
         made = lines.index(f"touch {venv}/.done")
         used = [index for index, line in enumerate(lines) if line.startswith(f"{venv}/bin/python")]
         assert used and min(used) > made
+
+
+# corners for the Liberty targets
+
+def test_corners_come_from_the_locked_limits(tmp_path):
+    folder = copy_project(tmp_path)
+    text = deps.fragment(folder)[0]
+    names = tomllib.loads((folder / deps.LIMITS).read_text())["corner"]
+    lines = {line.split(" := ")[0]: line.split(" := ")[1] for line in text.splitlines() if " := " in line}
+    print(lines["CORNERS"], "/", lines["TYPICAL"])
+    assert lines["CORNERS"].split() == [entry["name"] for entry in names]
+    assert lines["TYPICAL"] == next(entry["name"] for entry in names if entry["process"] == "tt")
+    assert deps.main(["--out", str(folder / "build" / "deps.mk"), "--root", str(folder)]) == 0
+    result = make(folder, "-pn", "-o", "build/deps.mk", "liberty")
+    for entry in names:
+        assert re.search(rf"^build/lib/ilex_{entry['name']}\.lib:", result.stdout, re.MULTILINE), entry["name"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "does not exist"),
+    ("kind = [", "cannot be read"),
+    ('kind = "cells"\n', "no [[corner]] entries"),
+    ('[[corner]]\nname = "a"\nprocess = "ss"\n[[corner]]\nname = "b"\nprocess = "ff"\n', "0 corners at process tt"),
+    ('[[corner]]\nname = "a b"\nprocess = "tt"\n', "no name that make can use"),
+])
+def test_corner_names_refused(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    print(f"limits {text!r}")
+    with pytest.raises(deps.DepsError, match=re.escape(message)):
+        deps.corner_names(path)
