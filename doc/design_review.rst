@@ -28,18 +28,19 @@ First review
        inverter was rejected (second review, case 1). The cell has 46 transistors against the paper's
        24, as the hardening notes record.
      - The write bench (``make writebench``) at both corners and both clock slews, which gates the
-       layout. Sign-off check logic passes on the extracted cell against its Verilog model at both
-       corners. Check arcs is the pending row ``ilex:arcs``.
+       layout. Sign-off checks logic and arcs pass on the extracted cell at both corners, arcs with the
+       clock-to-Q tables, setup, hold and pulse widths of the characteriser.
    * - 2
      - The CI budget did not close with one deck per characterisation run.
      - high
-     - Characterisation is planned as one ngspice session for each cell and corner, side by side on the
-       cores, each cell loaded once and re-run with alterparam (finding 18). The pair study and the edge
-       window are planned for ``make study``, outside CI (finding 12). The project's own runs already
-       use one thread each and a pool sized from the cores (``ilex/spice.py``).
-     - The stage times that ``.ci/run`` prints. Characterisation and the studies are pending rows
-       ``roadmap:step:characterisation``, ``roadmap:study:seu_single``, ``roadmap:study:pair_strikes``
-       and ``roadmap:study:edge_window``.
+     - Characterisation runs one ngspice session for each cell, corner and group of arcs, side by side on
+       the cores, each loading its cell once and changing sources and load with ``alter`` between points
+       (finding 18). The pair study and the edge window are planned for ``make study``, outside CI
+       (finding 12). The project's own runs use one thread each and a pool sized from the cores
+       (``ilex/spice.py``).
+     - The stage times that ``.ci/run`` prints. Characterisation took 347 s on 8 cores in the run of
+       commit 916d873, over the plan's 5 minutes. The studies are pending rows
+       ``roadmap:study:seu_single``, ``roadmap:study:pair_strikes`` and ``roadmap:study:edge_window``.
    * - 3
      - A sweep to 200 uA cannot tell a hardened cell from a plain one.
      - high
@@ -125,9 +126,11 @@ checked against the plan as it stood, and each of them held.
    * - 2
      - Setup and hold bisected to the capture-failure point leave clock-to-Q far above the tabulated
        value at zero slack.
-     - Setup and hold are to be bisected to the point where clock-to-Q grows by a stated limit, with
-       x = xr and h = hr after capture, and the 30 % shorter test kept.
-     - Not built yet. Pending row ``roadmap:step:setup_hold_rule``.
+     - Setup and hold are bisected to the point where clock-to-Q has grown by 10 % over its value with D
+       settled early, with x = xr and h = hr after capture.
+     - ``tests/test_char.py`` (``test_setup_rule_lengthens_setup``: at the typical corner and 18.6 ps
+       slews the rule gives 81.2 ps against 62.5 ps for capture alone), and the setup and hold items of
+       sign-off check arcs, which find the cell working at each value and disturbed 30 % short of it.
    * - 3
      - The single-node study leaves out the master inverter outputs xb and xbr, yet meets its 36-case
        row.
@@ -136,9 +139,11 @@ checked against the plan as it stood, and each of them held.
      - Not built yet. Pending row ``roadmap:study:seu_single``.
    * - 4
      - No minimum clock pulse width is measured, though T2 and T3 need time to overpower the hold stage.
-     - The least CLK high and low widths are to be bisected at both corners with hb and hbr both
-       written, and given in Liberty and in the Verilog width checks.
-     - Not built yet. Pending row ``roadmap:step:min_pulse_width``.
+     - The least CLK high and low widths are bisected at both corners with hb and hbr both written (for
+       the high pulse already where CLK falls), and given in Liberty and in the Verilog width checks.
+     - ``tests/test_char.py`` (``test_width_rule_lengthens_the_high_pulse``: at the typical corner and
+       18.6 ps the high width is 263.8 ps against 141.2 ps when Q alone is judged), and the pulse items
+       of sign-off check arcs.
 
 Review of the changes after the first cell
 ------------------------------------------
@@ -211,7 +216,10 @@ work, and worked cases through them.
      - medium
      - Cells are characterised one by one, the library is assembled from those that finished, a failed
        cell is listed in build/lib/failed.txt, and sign-off then fails its items.
-     - Not built yet. Pending row ``roadmap:step:characterisation``.
+     - ``tests/test_char.py`` (``test_one_unsettled_cell_leaves_the_others_in_the_library``): ilex_oai22_1
+       with a copy that never settles gives a library of ilex_oai22_1 alone, and failed.txt names the
+       copy, corner, arc and point. In CI, sign-off checks liberty and arcs judge each cell of the
+       assembled library on its own items.
 
 Review of the changes after the core cells
 ------------------------------------------
@@ -248,9 +256,11 @@ and the changes, and worked cases through them.
      - high
      - One session for each cell and corner, side by side on the cores. Probes that are meant to fail are
        listed as expected failures, and a failed cell goes to build/lib/failed.txt.
-     - Pending row ``roadmap:step:characterisation``. The runner's parser already takes the list of
-       measures that may fail (``tests/test_spice.py``, ``test_parser_gives_none_for_an_expected_failure``
-       and ``test_parser_refuses_an_unexpected_failure``).
+     - ``tests/test_char.py`` (the test named under finding 16), the stage times of ``.ci/run``, and the
+       runner's parsers, which take the list of measures that may fail (``tests/test_spice.py``,
+       ``test_parser_gives_none_for_an_expected_failure`` and
+       ``test_parser_refuses_an_unexpected_failure``; ``tests/test_char.py``,
+       ``test_garbled_session_output_fails``).
    * - 19
      - The recovery time has no value when no hold node leaves its band, or when the data flips.
      - medium

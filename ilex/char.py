@@ -209,11 +209,15 @@ class Bench:
         # off the rail at the hot corner
         before, after = {**state, pin: int(not rising)}, {**state, pin: int(rising)}
         target = self.operating(after)[1][output]
-        if abs(target - (self.vdd if output_rising else 0.0)) > LEVEL * self.vdd:
+        rail = self.vdd if output_rising else 0.0
+        if abs(target - (self.vdd - rail)) <= LEVEL * self.vdd:
+            raise CharError(f"{where}: side state {state_text(state)} does not sensitise the arc, the output rests "
+                            f"at {target:.4g} V after the edge as before it")
+        if abs(target - rail) > LEVEL * self.vdd:
             raise CharError(f"{where}: the output rests at {target:.4g} V after the edge, more than {LEVEL:.0%} of "
                             f"VDD from its rail")
 
-        for attempt in range(WINDOWS):
+        for _ in range(WINDOWS):
             ramp, end = self.ramp(pin, rising, slew)
             stop = end + window
             # read the end values just inside the window, where ngspice still interpolates
@@ -238,8 +242,8 @@ class Bench:
             window *= 2
         else:
             if abs(values["final"] - target) > (1 - LEVEL) * self.vdd:
-                raise CharError(f"{where}: the output does not switch from side state {state_text(state)}, "
-                                f"so that state does not sensitise the arc")
+                raise CharError(f"{where}: the output does not switch within {WINDOWS} windows "
+                                f"(last {stop * 1e9:.3g} ns)")
             raise CharError(f"{where}: the output does not settle within {WINDOWS} windows "
                             f"(last {stop * 1e9:.3g} ns, {values['final']:.4g} V at its end)")
 

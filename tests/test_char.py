@@ -263,3 +263,12 @@ def test_output_held_off_its_rail_fails(tmp_path, conventions):
         bench = char.Bench(opened, cell, TYPICAL, conventions, "pulled")
         with pytest.raises(CharError, match=r"the output rests at 1\.0\d* V after the edge, more than 1% of VDD"):
             bench.edge("A1", False, "Y", True, {"A2": 0, "B1": 1, "B2": 1}, 0.1e-9, 1e-15, 0.5e-9, "pulled")
+
+
+def test_side_state_that_does_not_sensitise_is_named(tmp_path, conventions):
+    # with A2 high, A1 cannot move Y of an OAI22
+    state = {"A2": 1, "B1": 1, "B2": 1}
+    opened, bench = session(tmp_path, GATE, conventions)
+    with opened:
+        with pytest.raises(CharError, match="side state A2=1 B1=1 B2=1 does not sensitise the arc"):
+            bench.edge("A1", False, "Y", True, state, 0.1e-9, 1e-15, 0.5e-9, "A1 falling")
