@@ -15,7 +15,14 @@ from ilex import cdl, liberty, names, spice
 GENERATOR = "ilex.char"
 SUPPLIES = ("VDD", "VSS")
 # simulator settings of the sign-off's arcs decks, so that both simulate the same way
-OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+SIMULATOR = {"method": "gear", "reltol": "1e-3", "chgtol": "1e-16", "trtol": "0.15", "abstol": "1.2e-09"}
+
+
+def options_line(**changes):
+    return ".option klu " + " ".join(f"{key}={value}" for key, value in {**SIMULATOR, **changes}.items())
+
+
+OPTIONS = options_line()
 START = 0.05e-9
 STEPS = 200
 TMAXDIV = 20
@@ -83,7 +90,7 @@ def net(port):
     return port.lower()
 
 
-def deck(cell, schematic, corner, netlist, title, extra=()):
+def deck(cell, schematic, corner, netlist, title, extra=(), options=OPTIONS):
     """The cell with one PWL source on every input and one load on every output."""
     lines = [f"* {title}", spice.header(corner), f'.include "{Path(netlist).resolve()}"']
     nets = {port: net(port) for port in schematic.ports}
@@ -94,7 +101,7 @@ def deck(cell, schematic, corner, netlist, title, extra=()):
         lines.append(f"V{net(pin)} {net(pin)} 0 pwl(0 0 1 0)")
     for pin in cell.outputs:
         lines.append(f"Cload_{net(pin)} {net(pin)} 0 1f")
-    lines += list(extra) + [OPTIONS, ".end"]
+    lines += list(extra) + [options, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -394,11 +401,12 @@ def run_job(job, context):
         netlist = Path(context["extracted_dir"]) / f"{job.cell}.spice"
         schematic = check_ports(job.cell, netlist, Path(context["cdl_dir"]) / f"{job.cell}.cdl")
         corner = spice.corner(job.corner, context["limits"])
-        extra = ()
+        extra, options = (), OPTIONS
         if cell.kind == "flipflop":
             from ilex import flipflop
             extra = flipflop.deck_lines(Path(context["cells_dir"]) / f"{job.cell}.json")
-        text = deck(cell, schematic, corner, netlist, f"{GENERATOR} {job.name}", extra)
+            options = flipflop.options(job)
+        text = deck(cell, schematic, corner, netlist, f"{GENERATOR} {job.name}", extra, options)
         with spice.Session(folder, text) as session:
             bench = Bench(session, cell, corner, context["conventions"], job.name)
             if job.kind == "arc":

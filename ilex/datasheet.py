@@ -11,11 +11,10 @@ from pathlib import Path
 
 import klayout.db as db
 import matplotlib
-from liberty.parser import parse_liberty
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from ilex import frame, kit, names, spice
+from ilex import frame, kit, liberty, names, spice
 from ilex.layers import LAYERS
 
 GENERATOR = "ilex.datasheet"
@@ -89,10 +88,6 @@ HASH_SALT = "ilex-datasheet"
 
 class DatasheetError(RuntimeError):
     pass
-
-
-def text_of(value):
-    return str(getattr(value, "value", value)).strip().strip('"').strip()
 
 
 def figure(value):
@@ -187,39 +182,9 @@ class CellData:
     load_ranges: dict
 
 
-def attribute(group, key, where, default=None, required=True):
-    try:
-        value = group.get_attribute(key)
-    except AssertionError:
-        raise DatasheetError(f"{where}: {key} is given twice") from None
-    if value is None:
-        if required:
-            raise DatasheetError(f"{where}: has no {key}")
-        return default
-    return value
-
-
+@liberty.raised_as(DatasheetError)
 def number(value, where):
-    try:
-        result = float(text_of(value))
-    except (TypeError, ValueError):
-        raise DatasheetError(f"{where}: {text_of(value)!r} is not a number") from None
-    if not math.isfinite(result):
-        raise DatasheetError(f"{where}: {result} is not a finite number")
-    return result
-
-
-def numbers(value, where):
-    """Rows of a Liberty index or values attribute."""
-    items = value if isinstance(value, list) else [value]
-    rows = []
-    for item in items:
-        text = text_of(item).replace("\\\n", "")
-        words = [word.strip() for word in text.split(",")]
-        rows.append([number(word, where) for word in words])
-    if not rows:
-        raise DatasheetError(f"{where}: is empty")
-    return rows
+    return float(liberty.number(value, where))
 
 
 def unit_scale(text, base, where):
@@ -230,109 +195,77 @@ def unit_scale(text, base, where):
     return float(match.group(1)) * PREFIXES[match.group(2)]
 
 
+@liberty.raised_as(DatasheetError)
 def read_library(path, corner):
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"Liberty file {shown(path)} of corner {corner.name} does not exist")
-    try:
-        group = parse_liberty(path.read_text(errors="replace"))
-    except Exception as error:
-        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise DatasheetError(f"cannot parse the Liberty file {shown(path)}: {first}") from None
     where = shown(path)
+    try:
+        group = liberty.parse(path, f"Liberty file {where} of corner {corner.name}")
+    except liberty.ParseError as error:
+        raise DatasheetError(f"cannot parse the Liberty file {where}: {error.reason}") from None
     if group.group_name != "library" or not group.args:
         raise DatasheetError(f"{where}: is not a Liberty library")
-    if text_of(group.args[0]) != path.stem:
-        raise DatasheetError(f"{where}: holds library {text_of(group.args[0])}, not {path.stem}")
+    if liberty.text_of(group.args[0]) != path.stem:
+        raise DatasheetError(f"{where}: holds library {liberty.text_of(group.args[0])}, not {path.stem}")
 
     # corner
     for key, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        value = number(attribute(group, key, where), f"{where}: {key}")
+        value = number(liberty.attribute(group, key, where), f"{where}: {key}")
         if not math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-9):
             raise DatasheetError(f"{where}: {key} is {point(value)}, corner {corner.name} has {point(wanted)}")
 
     # units
-    load = attribute(group, "capacitive_load_unit", where)
+    load = liberty.attribute(group, "capacitive_load_unit", where)
     if not isinstance(load, list) or len(load) != 2:
         raise DatasheetError(f"{where}: capacitive_load_unit {load!r} is not (number, unit)")
     capacitance = number(load[0], f"{where}: capacitive_load_unit") * unit_scale(
-        f"1{text_of(load[1]).lower()}", "f", f"{where}: capacitive_load_unit")
-    voltage = unit_scale(text_of(attribute(group, "voltage_unit", where)), "V", f"{where}: voltage_unit")
+        f"1{liberty.text_of(load[1]).lower()}", "f", f"{where}: capacitive_load_unit")
+    voltage = unit_scale(liberty.text(group, "voltage_unit", where), "V", f"{where}: voltage_unit")
     scales = {
-        "time": unit_scale(text_of(attribute(group, "time_unit", where)), "s", f"{where}: time_unit") / PICO,
+        "time": unit_scale(liberty.text(group, "time_unit", where), "s", f"{where}: time_unit") / PICO,
         "capacitance": capacitance / FEMTO,
         "energy": capacitance * voltage * voltage / FEMTO,
-        "leakage": unit_scale(text_of(attribute(group, "leakage_power_unit", where)), "W",
+        "leakage": unit_scale(liberty.text(group, "leakage_power_unit", where), "W",
                               f"{where}: leakage_power_unit") / PICO,
     }
 
-    # table templates
-    templates = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for template in group.get_groups(kind):
-            name = text_of(template.args[0]) if template.args else ""
-            variables = []
-            for axis in (1, 2, 3):
-                variable = attribute(template, f"variable_{axis}", f"{where}: template {name}", required=False)
-                if variable is None:
-                    break
-                variable = text_of(variable)
-                if variable not in VARIABLES:
-                    raise DatasheetError(f"{where}: template {name} has variable {variable}, "
-                                         f"which {GENERATOR} does not read")
-                variables.append(variable)
-            if not variables:
-                raise DatasheetError(f"{where}: template {name} has no variable_1")
-            templates[name] = (tuple(variables), template)
+    # variables of the table templates
+    templates = liberty.templates(group, where)
+    for name, template in templates.items():
+        variables = liberty.variables(template, f"{where}: template {name}")
+        if not variables:
+            raise DatasheetError(f"{where}: template {name} has no variable_1")
+        for variable in variables:
+            if variable not in VARIABLES:
+                raise DatasheetError(f"{where}: template {name} has variable {variable}, "
+                                     f"which {GENERATOR} does not read")
     return Library(path, corner, group, scales, templates)
 
 
-def read_table(group, library, quantity, where):
-    if not group.args:
-        raise DatasheetError(f"{where}: names no template")
-    name = text_of(group.args[0])
-    if name not in library.templates:
-        raise DatasheetError(f"{where}: template {name} is not defined in {library.where}")
-    variables, template = library.templates[name]
-    indices = []
-    if len(variables) > 2:
-        raise DatasheetError(f"{where}: tables of {len(variables)} variables are not read")
-    for axis, variable in enumerate(variables, 1):
-        key = f"index_{axis}"
-        raw = attribute(group, key, where, required=False) or attribute(template, key, where, required=False)
-        if raw is None:
-            raise DatasheetError(f"{where}: has no {key}")
-        lists = numbers(raw, f"{where}: {key}")
-        if len(lists) != 1:
-            raise DatasheetError(f"{where}: {key} is not one list")
-        indices.append(tuple(value * library.scales[VARIABLES[variable]] for value in lists[0]))
-    values = numbers(attribute(group, "values", where), f"{where}: values")
-    rows, columns = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
-    if len(values) != rows or any(len(row) != columns for row in values):
-        raise DatasheetError(f"{where}: values are not {rows} rows of {columns}")
-    scale = library.scales[quantity]
-    values = [[value * scale for value in row] for row in values]
-    if len(indices) == 1:
-        values = [[value] for value in values[0]]
-    return Table(where, variables, tuple(indices), values)
-
-
 def tables(group, kinds, library, quantity, where):
+    """The one table of each of KINDS in GROUP, in the page's units."""
     found = {}
     for kind in kinds:
-        groups = group.get_groups(kind)
-        if len(groups) != 1:
-            raise DatasheetError(f"{where}: has {len(groups)} {kind} tables, not one")
-        found[kind] = read_table(groups[0], library, quantity, f"{where}: {kind}")
+        table = liberty.one_table(group, kind, library.templates, where)
+        indices = tuple(tuple(float(value) * library.scales[VARIABLES[variable]] for value in index)
+                        for variable, index in zip(table.variables, table.indices))
+        scale = library.scales[quantity]
+        values = [[float(value) * scale for value in row] for row in table.values]
+        # one value for each point of a one-index table
+        if len(indices) == 1:
+            values = [[value] for value in values[0]]
+        found[kind] = Table(f"{where}: {kind}", table.variables, indices, values)
     return found
 
 
 def when_of(group, where):
-    return text_of(attribute(group, "when", where, default="", required=False))
+    return liberty.text(group, "when", where, required=False, default="")
 
 
+@liberty.raised_as(DatasheetError)
 def read_cell(library, name):
-    cells = [cell for cell in library.group.get_groups("cell") if cell.args and text_of(cell.args[0]) == name]
+    cells = [cell for cell in library.group.get_groups("cell")
+             if cell.args and liberty.text_of(cell.args[0]) == name]
     if not cells:
         raise DatasheetError(f"cell {name} is not in the Liberty file {library.where}")
     if len(cells) > 1:
@@ -348,40 +281,40 @@ def read_cell(library, name):
         raise DatasheetError(f"{where}: has {len(storage)} ff groups")
     if storage:
         group = storage[0]
-        states = tuple(text_of(arg) for arg in group.args)
-        ff = (states, text_of(attribute(group, "clocked_on", f"{where}: ff")),
-              text_of(attribute(group, "next_state", f"{where}: ff")))
+        states = tuple(liberty.text_of(arg) for arg in group.args)
+        ff = (states, liberty.text(group, "clocked_on", f"{where}: ff"),
+              liberty.text(group, "next_state", f"{where}: ff"))
     for other in ("latch", "statetable", "ff_bank", "latch_bank", "bus", "bundle"):
         if cell.get_groups(other):
             raise DatasheetError(f"{where}: {other} groups are not read by {GENERATOR}")
 
     functions, pins, arcs, constraints, energies, ranges = {}, {}, {}, {}, {}, {}
     for pin in cell.get_groups("pin"):
-        pin_name = text_of(pin.args[0]) if pin.args else ""
+        pin_name = liberty.text_of(pin.args[0]) if pin.args else ""
         pin_where = f"{where}: pin {pin_name}"
         if pin_name in pins:
             raise DatasheetError(f"{pin_where}: is given twice")
-        direction = text_of(attribute(pin, "direction", pin_where))
+        direction = liberty.text(pin, "direction", pin_where)
         if direction not in ("input", "output"):
             raise DatasheetError(f"{pin_where}: direction {direction} is neither input nor output")
         entry = {"direction": direction}
         if direction == "input":
-            entry["rise"] = number(attribute(pin, "rise_capacitance", pin_where),
+            entry["rise"] = number(liberty.attribute(pin, "rise_capacitance", pin_where),
                                    f"{pin_where}: rise_capacitance") * scales["capacitance"]
-            entry["fall"] = number(attribute(pin, "fall_capacitance", pin_where),
+            entry["fall"] = number(liberty.attribute(pin, "fall_capacitance", pin_where),
                                    f"{pin_where}: fall_capacitance") * scales["capacitance"]
         else:
-            functions[pin_name] = text_of(attribute(pin, "function", pin_where))
+            functions[pin_name] = liberty.text(pin, "function", pin_where)
             ranges[pin_name] = tuple(
-                number(attribute(pin, key, pin_where), f"{pin_where}: {key}") * scales["capacitance"]
+                number(liberty.attribute(pin, key, pin_where), f"{pin_where}: {key}") * scales["capacitance"]
                 for key in ("min_capacitance", "max_capacitance"))
         pins[pin_name] = entry
 
         # timing groups
         for timing in pin.get_groups("timing"):
-            related = text_of(attribute(timing, "related_pin", f"{pin_where}: timing"))
-            kind = text_of(attribute(timing, "timing_type", f"{pin_where}: timing", default="combinational",
-                                     required=False))
+            related = liberty.text(timing, "related_pin", f"{pin_where}: timing")
+            kind = liberty.text(timing, "timing_type", f"{pin_where}: timing", required=False,
+                                default="combinational")
             when = when_of(timing, f"{pin_where}: timing")
             key = (pin_name, related, kind, when)
             timing_where = f"{pin_where}: timing {kind} from {related}" + (f" when {when}" if when else "")
@@ -398,8 +331,7 @@ def read_cell(library, name):
 
         # energy
         for power in pin.get_groups("internal_power"):
-            related = text_of(attribute(power, "related_pin", f"{pin_where}: internal_power", default="",
-                                        required=False))
+            related = liberty.text(power, "related_pin", f"{pin_where}: internal_power", required=False, default="")
             when = when_of(power, f"{pin_where}: internal_power")
             key = (pin_name, related, when)
             power_where = f"{pin_where}: internal_power" + (f" from {related}" if related else "") + \
@@ -412,7 +344,7 @@ def read_cell(library, name):
     leakage = []
     for group in cell.get_groups("leakage_power"):
         state = when_of(group, f"{where}: leakage_power")
-        leakage.append((state, number(attribute(group, "value", f"{where}: leakage_power"),
+        leakage.append((state, number(liberty.attribute(group, "value", f"{where}: leakage_power"),
                                       f"{where}: leakage_power") * scales["leakage"]))
     if not leakage:
         raise DatasheetError(f"{where}: has no leakage_power states")
@@ -815,6 +747,7 @@ def timing_lines(cell, corners_data):
     return lines
 
 
+@liberty.raised_as(DatasheetError)
 def threshold_text(corners_data):
     values = {}
     for data in corners_data:
@@ -822,7 +755,7 @@ def threshold_text(corners_data):
         for key in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
                     "slew_upper_threshold_pct"):
             for edge in ("rise", "fall"):
-                value = number(attribute(data.library.group, f"{key}_{edge}", where), f"{where}: {key}_{edge}")
+                value = number(liberty.attribute(data.library.group, f"{key}_{edge}", where), f"{where}: {key}_{edge}")
                 values.setdefault(key, set()).add(value)
     uneven = sorted(key for key, found in values.items() if len(found) > 1)
     if uneven:

@@ -2,8 +2,8 @@
 import json
 
 from ilex import liberty
-from ilex.char import (START, LEVEL, WINDOWS, CharError, Job, delay_tables, input_pin, leakage_groups, power_tables,
-                       supply_power)
+from ilex.char import (LEVEL, OPTIONS, START, WINDOWS, CharError, Job, delay_tables, input_pin, leakage_groups,
+                       options_line, power_tables, supply_power)
 
 # clock-to-Q growth that bounds setup and hold, and the agreement of the redundant nodes after capture
 GROWTH = 1.10
@@ -19,6 +19,10 @@ BRACKET_COUNT = 10
 BISECT_COUNT = 12
 LONG = 2.0e-9
 SEARCHES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+# The searches only judge a capture or a pulse at a 10 % growth and a 2 ps step, so they run with a looser
+# truncation error than the sign-off's. In a trial at the typical corner this took a third less time and
+# moved each value by no more than 1.3 ps.
+SEARCH_OPTIONS = options_line(trtol="1")
 # Level of each hold node while the cell stores 1 (hb and hbr are the complements of h and hr). The
 # operating point starts from these nodesets, so no run spends a clock cycle on writing the old value.
 # The master nodes get none, because with CLK low they follow D, whatever is stored.
@@ -46,6 +50,10 @@ def plan(cell, corner):
     jobs += [Job(cell.name, corner, f"width_{level}", "width", weight=40) for level in ("high", "low")]
     jobs += [Job(cell.name, corner, "passive", "passive", weight=20)]
     return jobs
+
+
+def options(job):
+    return SEARCH_OPTIONS if job.kind in ("search", "width") else OPTIONS
 
 
 def names_of(cell):

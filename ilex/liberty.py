@@ -1,7 +1,9 @@
-"""Liberty conventions of the kit and the library writer"""
+"""Liberty reader, kit conventions and library writer"""
+import functools
 import math
 import re
 from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -20,10 +22,20 @@ TEMPLATES = {
     "width": ("lu_table_template", "mpw_CONSTRAINT_4x4"),
     "passive": ("power_lut_template", "passive_POWER_7x1ds1"),
 }
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+POWER_TABLES = ("rise_power", "fall_power", "power")
 
 
 class LibertyError(RuntimeError):
     pass
+
+
+class ParseError(LibertyError):
+    """A Liberty file that the parser refuses, with the first line of the parser's reason."""
+
+    def __init__(self, where, reason):
+        super().__init__(f"{where} cannot be parsed: {reason}")
+        self.reason = reason
 
 
 @dataclass(frozen=True)
@@ -120,6 +132,184 @@ def conventions(path=None):
         templates[kind] = Template(kind, name, tuple(variables), tuple(indices))
     return Conventions(str(path), units, load_unit, thresholds, float(attribute("default_max_transition")),
                        float(attribute("default_max_capacitance")), templates)
+
+
+# reading
+
+@dataclass(frozen=True)
+class Table:
+    """A table in the file's units, a one-index table as a single row of values."""
+    template: str
+    variables: tuple
+    indices: tuple
+    values: tuple
+
+
+def raised_as(error_class):
+    """Decorator that raises every LibertyError of a function again as ERROR_CLASS with the same text."""
+    def decorate(function):
+        @functools.wraps(function)
+        def wrapper(*args, **kwargs):
+            try:
+                return function(*args, **kwargs)
+            except LibertyError as error:
+                raise error_class(str(error)) from None
+        return wrapper
+    return decorate
+
+
+def text_of(value):
+    return str(getattr(value, "value", value)).strip().strip('"').strip()
+
+
+def parse(path, where):
+    """The library group of the Liberty file at PATH, which messages call WHERE."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{where} does not exist")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        lines = str(error).strip().splitlines()
+        raise ParseError(where, lines[0] if lines else type(error).__name__) from None
+
+
+def attribute(group, key, where, required=True):
+    """The one value of attribute KEY of GROUP, None when it is missing and not required."""
+    values = group.get_attributes(key)
+    if len(values) > 1:
+        raise LibertyError(f"{where}: {key} is given {len(values)} times")
+    if values:
+        return values[0]
+    if required:
+        raise LibertyError(f"{where}: has no {key}")
+    return None
+
+
+def text(group, key, where, required=True, default=None):
+    value = attribute(group, key, where, required)
+    return default if value is None else text_of(value)
+
+
+def finite(value):
+    # Refuse what overflows a float as well, because the callers that work in float would get an infinity.
+    return value.is_finite() and math.isfinite(float(value))
+
+
+def number(value, where):
+    """One Liberty number as a Decimal."""
+    word = text_of(value)
+    try:
+        result = Decimal(word)
+    except InvalidOperation:
+        raise LibertyError(f"{where}: {word!r} is not a number") from None
+    if not finite(result):
+        raise LibertyError(f"{where}: {word} is not a finite number")
+    return result
+
+
+def rows(value, where, equal=True):
+    """Rows of Decimal numbers of an index or values attribute, of equal length unless EQUAL is false."""
+    found = []
+    for item in value if isinstance(value, list) else [value]:
+        line = text_of(item).replace("\\\n", "")
+        row = []
+        for word in (word.strip() for word in line.split(",")):
+            try:
+                row.append(Decimal(word))
+            except InvalidOperation:
+                raise LibertyError(f"{where}: unparsed numbers {line!r}, {word!r} is not a number") from None
+        if not all(finite(entry) for entry in row):
+            raise LibertyError(f"{where}: numbers {line!r} are not all finite")
+        found.append(tuple(row))
+    if not found:
+        raise LibertyError(f"{where}: has no rows of numbers")
+    if equal and len({len(row) for row in found}) != 1:
+        raise LibertyError(f"{where}: rows of unequal length")
+    return tuple(found)
+
+
+def templates(library, where):
+    """Table templates of LIBRARY by name."""
+    found = {}
+    for kind in TEMPLATE_GROUPS:
+        for group in library.get_groups(kind):
+            if not group.args:
+                raise LibertyError(f"{where}: one {kind} has no name")
+            name = text_of(group.args[0])
+            if name in found:
+                raise LibertyError(f"{where}: template {name} is defined twice")
+            found[name] = group
+    return found
+
+
+def variables(template, where):
+    """Variables of a template from variable_1 up to the first one missing."""
+    found = []
+    for axis in (1, 2, 3):
+        variable = text(template, f"variable_{axis}", where, required=False)
+        if variable is None:
+            break
+        found.append(variable)
+    return tuple(found)
+
+
+def table(group, templates, where, wanted=None):
+    """The table GROUP, with each index it lacks taken from its template.
+
+    The template must have the variables WANTED when they are given.
+    """
+    if not group.args:
+        raise LibertyError(f"{where}: names no template")
+    name = text_of(group.args[0])
+    kind = "power_lut_template" if group.group_name in POWER_TABLES else "lu_table_template"
+    template = templates.get(name)
+    if template is None or template.group_name != kind:
+        raise LibertyError(f"{where}: no {kind} {name}")
+
+    # variables of the template
+    found = variables(template, f"{where}: template {name}")
+    if wanted is not None and found != tuple(wanted):
+        raise LibertyError(f"{where}: template {name} has variables {found}, not {tuple(wanted)}")
+    if not found:
+        raise LibertyError(f"{where}: template {name} has no variable_1")
+    if len(found) > 2:
+        raise LibertyError(f"{where}: tables of {len(found)} variables are not read")
+
+    # indices of the table, else of its template
+    indices = []
+    for axis in range(1, len(found) + 1):
+        key = f"index_{axis}"
+        value = attribute(group, key, where, required=False)
+        if value is None:
+            value = attribute(template, key, f"{where}: template {name}", required=False)
+        if value is None:
+            raise LibertyError(f"{where}: no {key} in the table or its template {name}")
+        index = rows(value, f"{where}: {key}")
+        if len(index) != 1:
+            raise LibertyError(f"{where}: {key} has more than one row")
+        indices.append(index[0])
+
+    # values against the indices
+    given = group.get_attributes("values")
+    if len(given) != 1:
+        raise LibertyError(f"{where} has {len(given)} values attributes, not one")
+    values = rows(given[0], f"{where}: values", equal=False)
+    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
+    if len({len(row) for row in values}) != 1:
+        raise LibertyError(f"{where}: rows of unequal length, so the values are not {shape[0]} rows of {shape[1]}")
+    if (len(values), len(values[0])) != shape:
+        raise LibertyError(f"{where}: values are {len(values)} by {len(values[0])}, "
+                           f"the indices {shape[0]} by {shape[1]}")
+    return Table(name, found, tuple(indices), values)
+
+
+def one_table(group, name, templates, where, wanted=None):
+    """The one table NAME of GROUP."""
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise LibertyError(f"{where} has {len(found)} {name} tables, not one")
+    return table(found[0], templates, f"{where}, {name}", wanted)
 
 
 # writing

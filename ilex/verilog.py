@@ -6,12 +6,10 @@ import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
-from decimal import ROUND_CEILING, ROUND_FLOOR, ROUND_HALF_UP, Decimal, InvalidOperation
+from decimal import ROUND_CEILING, ROUND_FLOOR, ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from ilex import names
+from ilex import liberty, names
 
 GENERATOR = "ilex.verilog"
 SUPPLIES = ("VDD", "VSS")
@@ -30,7 +28,7 @@ CHECK_POINT = (0, 0)
 WIDTH_POINT = (0,)
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CHECK_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
-WIDTH_VARIABLES = ("constrained_pin_transition", None)
+WIDTH_VARIABLES = ("constrained_pin_transition",)
 EDGE_WORDS = {"posedge": "rising", "negedge": "falling"}
 
 
@@ -103,26 +101,15 @@ class Timing:
     width_slew: str = None
 
 
-def attribute(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        raise VerilogError(f"{where}: {key} is given {len(values)} times")
-    return names.text_of(values[0]) if values else None
-
-
+@liberty.raised_as(VerilogError)
 def read_liberty(path):
     """Cells and table templates of a Liberty file in ns and pF."""
     path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"Liberty {path} does not exist")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise VerilogError(f"Liberty {path} cannot be parsed: {error}") from None
     where = f"Liberty {path}"
+    library = liberty.parse(path, where)
 
     # units
-    time_unit = attribute(library, "time_unit", where)
+    time_unit = liberty.text(library, "time_unit", where)
     if time_unit != "1ns":
         raise VerilogError(f"{where}: time_unit is {time_unit}, not 1ns")
     load_units = library.get_attributes("capacitive_load_unit")
@@ -130,77 +117,25 @@ def read_liberty(path):
         shown = ", ".join(",".join(map(str, unit)) for unit in load_units) or "missing"
         raise VerilogError(f"{where}: capacitive_load_unit is ({shown}), not (1,pf)")
 
-    templates = {names.text_of(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
     cells = {}
     for group in library.get_groups("cell"):
-        name = names.text_of(group.args[0]) if group.args else ""
+        name = liberty.text_of(group.args[0]) if group.args else ""
         if name in cells:
             raise VerilogError(f"{where}: cell {name} is defined twice")
         cells[name] = group
-    return Liberty(path, cells, templates)
+    return Liberty(path, cells, liberty.templates(library, where))
 
 
-def numbers(value, where):
-    """Rows of Decimal numbers from a Liberty array attribute."""
-    rows = []
-    for text in map(names.text_of, value if isinstance(value, list) else [value]):
-        try:
-            row = [Decimal(word.strip()) for word in text.split(",")]
-        except InvalidOperation:
-            raise VerilogError(f"{where}: unparsed numbers {text!r}") from None
-        if not all(number.is_finite() for number in row):
-            raise VerilogError(f"{where}: numbers {text!r} are not all finite")
-        rows.append(row)
-    if not rows or len({len(row) for row in rows}) != 1:
-        raise VerilogError(f"{where}: rows of unequal length")
-    return rows
-
-
-def table(group, name, where):
-    """The one NAME table of a timing GROUP and its rows of values."""
-    found = group.get_groups(name)
-    if len(found) != 1:
-        raise VerilogError(f"{where} has {len(found)} {name} tables, not one")
-    values = found[0].get_attributes("values")
-    if len(values) != 1:
-        raise VerilogError(f"{where}: {name} has {len(values)} values attributes, not one")
-    return found[0], numbers(values[0], f"{where}, {name}")
-
-
-def table_point(liberty, group, name, where, variables, position):
+def table_point(library, group, name, where, variables, position):
     """Value of a table at POSITION, the index values there, and every value of the table."""
-    found, rows = table(group, name, where)
+    found = liberty.one_table(group, name, library.templates, where, variables)
     where = f"{where}, {name}"
-    template_name = names.text_of(found.args[0]) if found.args else None
-    template = liberty.templates.get(template_name)
-    if template is None:
-        raise VerilogError(f"{where}: no lu_table_template {template_name}")
-    given = tuple(attribute(template, f"variable_{number}", where) for number in range(1, len(variables) + 1))
-    if given != variables:
-        raise VerilogError(f"{where}: template {template_name} has variables {given}, not {variables}")
-
-    # indices of the table, else of its template
-    indices = []
-    for number in range(1, len([variable for variable in variables if variable]) + 1):
-        key = f"index_{number}"
-        value = found.get_attributes(key) or template.get_attributes(key)
-        if not value:
-            raise VerilogError(f"{where}: no {key}")
-        index = numbers(value[0], f"{where}, {key}")
-        if len(index) != 1:
-            raise VerilogError(f"{where}: {key} has more than one row")
-        indices.append(index[0])
-
-    # a one-dimensional table is a single row
-    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
-    if (len(rows), len(rows[0])) != shape:
-        raise VerilogError(f"{where}: values are {len(rows)} by {len(rows[0])}, the indices {shape[0]} by {shape[1]}")
-    if any(len(index) <= place for index, place in zip(indices, position)):
+    if any(len(index) <= place for index, place in zip(found.indices, position)):
         raise VerilogError(f"{where}: the table is too small for point {position}")
 
-    point = tuple(index[place] for index, place in zip(indices, position))
+    point = tuple(index[place] for index, place in zip(found.indices, position))
     row, column = position if len(position) == 2 else (0, position[0])
-    return rows[row][column], point, [value for row in rows for value in row]
+    return found.values[row][column], point, [value for row in found.values for value in row]
 
 
 def one_point(points, where, words):
@@ -235,20 +170,21 @@ def clock_edge(cell):
     raise VerilogError(f"cell description {cell.path}: clock {clock} has no edge a specify block can name")
 
 
-def cell_timing(liberty, cell):
-    """Delays at the chosen point, and the flip-flop's checks, of CELL in LIBERTY."""
-    group = liberty.cells.get(cell.name)
+@liberty.raised_as(VerilogError)
+def cell_timing(library, cell):
+    """Delays at the chosen point, and the flip-flop's checks, of CELL in LIBRARY."""
+    group = library.cells.get(cell.name)
     if group is None:
-        raise VerilogError(f"Liberty {liberty.path} has no cell {cell.name}")
-    where = f"Liberty {liberty.path}, {cell.name}"
+        raise VerilogError(f"Liberty {library.path} has no cell {cell.name}")
+    where = f"Liberty {library.path}, {cell.name}"
 
     # timing groups by related pin, pin and type
     groups = {}
     for pin in group.get_groups("pin"):
-        pin_name = names.text_of(pin.args[0]) if pin.args else ""
+        pin_name = liberty.text_of(pin.args[0]) if pin.args else ""
         for timing in pin.get_groups("timing"):
-            kind = attribute(timing, "timing_type", where) or "combinational"
-            related = (attribute(timing, "related_pin", where) or "").split()
+            kind = liberty.text(timing, "timing_type", where, required=False) or "combinational"
+            related = (liberty.text(timing, "related_pin", where, required=False) or "").split()
             if not related:
                 raise VerilogError(f"{where}: a timing group of pin {pin_name} has no related_pin")
             for source in related:
@@ -273,14 +209,14 @@ def cell_timing(liberty, cell):
                 raise VerilogError(f"cell description {cell.path}: output {output} of a flip-flop depends on "
                                    f"inputs, which the model cannot time")
         wanted = [(clock, output, f"{EDGE_WORDS[edge]}_edge") for output in cell.outputs]
-    timing = Timing(liberty.path.as_posix())
+    timing = Timing(library.path.as_posix())
     points = []
     for source, output, kind in wanted:
         label = f"arc {source} => {output}"
         found = take(source, output, kind, label)
         delays = {}
         for name in ("cell_rise", "cell_fall"):
-            value, point, values = table_point(liberty, found, name, f"{where}, {label}", DELAY_VARIABLES, POINT)
+            value, point, values = table_point(library, found, name, f"{where}, {label}", DELAY_VARIABLES, POINT)
             if value <= 0:
                 raise VerilogError(f"{where}, {label}: {name} is {value} ns at the table point, not positive")
             delays[name] = rounded(value, values, f"{where}, {label}, {name}")
@@ -306,7 +242,7 @@ def cell_timing(liberty, cell):
                 # larger of rise and fall
                 picks = []
                 for name in ("rise_constraint", "fall_constraint"):
-                    value, point, values = table_point(liberty, found, name, f"{where}, {label}",
+                    value, point, values = table_point(library, found, name, f"{where}, {label}",
                                                        CHECK_VARIABLES, CHECK_POINT)
                     picks.append((value, values, name))
                     points.append((point, f"{label} {name}"))
@@ -321,7 +257,7 @@ def cell_timing(liberty, cell):
         label = f"min_pulse_width of {clock}"
         widths, points = [], []
         for name in ("rise_constraint", "fall_constraint"):
-            value, point, values = table_point(liberty, found, name, f"{where}, {label}", WIDTH_VARIABLES, WIDTH_POINT)
+            value, point, values = table_point(library, found, name, f"{where}, {label}", WIDTH_VARIABLES, WIDTH_POINT)
             if value <= 0:
                 raise VerilogError(f"{where}, {label}: {name} is {value} ns at the table point, not positive")
             widths.append(rounded(value, values, f"{where}, {label}, {name}"))
@@ -426,9 +362,9 @@ def compile_check(text, name, source):
         raise VerilogError(f"{source}: iverilog refuses the model of {name} (exit code {result.returncode}):\n{tail}")
 
 
-def write(json_path, out_dir, liberty=None):
+def write(json_path, out_dir, library=None):
     cell, ports = read_cell(json_path)
-    timing = cell_timing(liberty, cell) if liberty else None
+    timing = cell_timing(library, cell) if library else None
     text = model_text(cell, ports, json_path, timing)
     compile_check(text, cell.name, json_path)
     out = Path(out_dir) / f"{cell.name}.v"
@@ -450,10 +386,10 @@ def main(argv=None):
     for json_path in args.cells:
         (args.out_dir / f"{json_path.stem}.v").unlink(missing_ok=True)
 
-    liberty = None
+    library = None
     if args.liberty:
         try:
-            liberty = read_liberty(args.liberty)
+            library = read_liberty(args.liberty)
         except VerilogError as error:
             print(f"verilog: error: {error}", file=sys.stderr)
             print(f"verilog: none of {len(args.cells)} models written", file=sys.stderr)
@@ -462,12 +398,12 @@ def main(argv=None):
     failed = 0
     for json_path in args.cells:
         try:
-            cell, out = write(json_path, args.out_dir, liberty)
+            cell, out = write(json_path, args.out_dir, library)
         except VerilogError as error:
             print(f"verilog: error: {error}", file=sys.stderr)
             failed += 1
             continue
-        timed = f" with delays from {liberty.path}" if liberty else ""
+        timed = f" with delays from {library.path}" if library else ""
         print(f"verilog: {cell.name}: {cell.kind} model{timed} written to {out}, iverilog compiles it")
     if failed:
         print(f"verilog: {failed} of {len(args.cells)} models not written", file=sys.stderr)

@@ -1,5 +1,7 @@
-"""Liberty conventions and writer"""
+"""Liberty reader, conventions and writer"""
 import math
+import re
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -75,3 +77,173 @@ def test_library_text_reads_back():
     # row i, column j holds 0.01 i + 0.1 j, so swapped indices show at (1, 2) and (2, 1)
     assert rows[1][2] == pytest.approx(0.21) and rows[2][1] == pytest.approx(0.12)
     assert library["nom_voltage"] == corner.vdd
+
+
+# reading
+
+READER = CASES / "reader.lib"
+
+
+def library():
+    return liberty.parse(READER, "case")
+
+
+def timing_with(group, cell, name):
+    """The timing group of cell CELL in GROUP that holds a NAME table."""
+    found = [timing for found_cell in group.get_groups("cell") if liberty.text_of(found_cell.args[0]) == cell
+             for pin in found_cell.get_groups("pin") for timing in pin.get_groups("timing")
+             if timing.get_groups(name)]
+    assert len(found) == 1, f"{len(found)} timing groups of {cell} hold {name}"
+    return found[0]
+
+
+def read(cell, name="cell_rise", wanted=None):
+    print(f"reading {name} of {cell}")
+    group = library()
+    return liberty.one_table(timing_with(group, cell, name), name, liberty.templates(group, "case"), cell, wanted)
+
+
+def decimals(*rows):
+    return tuple(tuple(Decimal(word) for word in row.split(", ")) for row in rows)
+
+
+def test_table_with_its_own_indices_is_read():
+    found = read("own_indices")
+    print(found)
+    assert found.template == "delay_2x3"
+    assert found.variables == ("input_net_transition", "total_output_net_capacitance")
+    assert found.indices == decimals("0.05, 0.5", "0.002, 0.02, 0.2")
+    # a swap of rows and columns would move 0.13 and 0.21
+    assert found.values[0][2] == Decimal("0.13") and found.values[1][0] == Decimal("0.21")
+
+
+def test_table_takes_the_indices_it_lacks_from_its_template():
+    found = read("template_indices")
+    print(found)
+    assert found.indices == decimals("0.02, 0.2", "0.004, 0.04, 0.4")
+    width = read("template_indices", "rise_constraint")
+    print(width)
+    assert width.indices == decimals("0.02, 0.2, 2") and width.values == decimals("0.31, 0.32, 0.33")
+    power = read("template_indices", "rise_power")
+    assert power.variables == ("input_transition_time", "total_output_net_capacitance")
+    assert power.values[1][2] == Decimal("2.3")
+
+
+def test_largest_float_is_read():
+    assert read("largest_float").values[0][1] == Decimal("1.7e308")
+
+
+@pytest.mark.parametrize("cell, name, says", [
+    ("garbled_number", "cell_rise", "garbled_number, cell_rise: values: unparsed numbers '0.11, 0.1z2, 0.13', "
+                                    "'0.1z2' is not a number"),
+    ("not_a_number", "cell_rise", "numbers '0.21, NaN, 0.23' are not all finite"),
+    ("infinite", "cell_rise", "numbers '0.21, 0.22, -inf' are not all finite"),
+    ("past_float", "cell_rise", "numbers '0.11, 1.8e308, 0.13' are not all finite"),
+    ("ragged", "cell_rise", "ragged, cell_rise: rows of unequal length, so the values are not 2 rows of 3"),
+    ("narrow", "cell_rise", "narrow, cell_rise: values are 2 by 2, the indices 2 by 3"),
+    ("turned", "cell_rise", "turned, cell_rise: values are 3 by 2, the indices 2 by 3"),
+    ("one_row_of_two", "rise_constraint", "values are 1 by 2, the indices 1 by 3"),
+    ("two_values", "cell_rise", "two_values, cell_rise has 2 values attributes, not one"),
+    ("two_tables", "cell_rise", "two_tables has 2 cell_rise tables, not one"),
+    ("no_index", "cell_rise", "no index_2 in the table or its template open_2x3"),
+    ("index_of_two_rows", "cell_rise", "index_1 has more than one row"),
+    ("unknown_template", "cell_rise", "unknown_template, cell_rise: no lu_table_template delay_9x9"),
+    ("power_on_a_delay_template", "rise_power", "no power_lut_template delay_2x3"),
+    ("delay_on_a_power_template", "cell_rise", "no lu_table_template power_2x3"),
+    ("three_variables", "cell_rise", "tables of 3 variables are not read"),
+])
+def test_faulty_table_fails(cell, name, says):
+    with pytest.raises(LibertyError, match=re.escape(says)) as error:
+        read(cell, name)
+    print(error.value)
+
+
+def test_table_of_other_variables_fails():
+    wanted = ("total_output_net_capacitance", "input_net_transition")
+    with pytest.raises(LibertyError, match=re.escape("template delay_2x3 has variables (")) as error:
+        read("own_indices", wanted=wanted)
+    print(error.value)
+    assert str(wanted) in str(error.value)
+
+
+def test_missing_file_fails():
+    print("reading nothere.lib")
+    with pytest.raises(LibertyError, match="^case nothere.lib does not exist$"):
+        liberty.parse(CASES / "nothere.lib", "case nothere.lib")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(liberty.ParseError, match="^case garbled.lib cannot be parsed: Error on line 9") as error:
+        liberty.parse(CASES / "garbled.lib", "case garbled.lib")
+    print(error.value)
+    assert isinstance(error.value, LibertyError) and error.value.reason.startswith("Error on line 9")
+
+
+def test_missing_and_repeated_attributes():
+    group = library()
+    print("time_unit is there, voltage_unit is not")
+    assert liberty.text(group, "time_unit", "case") == "1ns"
+    with pytest.raises(LibertyError, match="^case: has no voltage_unit$"):
+        liberty.attribute(group, "voltage_unit", "case")
+    assert liberty.attribute(group, "voltage_unit", "case", required=False) is None
+    assert liberty.text(group, "voltage_unit", "case", required=False, default="1V") == "1V"
+
+    print("area of area_twice is given twice")
+    (cell,) = [cell for cell in group.get_groups("cell") if liberty.text_of(cell.args[0]) == "area_twice"]
+    with pytest.raises(LibertyError, match="^area_twice: area is given 2 times$"):
+        liberty.attribute(cell, "area", "area_twice", required=False)
+
+
+@pytest.mark.parametrize("word, says", [
+    ("0.1z2", "'0.1z2' is not a number"),
+    ("", "'' is not a number"),
+    ("NaN", "NaN is not a finite number"),
+    ("-inf", "-inf is not a finite number"),
+    ("1.8e308", "1.8e308 is not a finite number"),
+    ("-1.8e308", "-1.8e308 is not a finite number"),
+])
+def test_garbled_or_non_finite_number_fails(word, says):
+    with pytest.raises(LibertyError, match=f"^case: {re.escape(says)}$") as error:
+        liberty.number(f'"{word}"', "case")
+    print(error.value)
+
+
+def test_numbers_are_read_exactly():
+    print("numbers keep their digits, the largest float is still read")
+    assert str(liberty.number('"0.0300"', "case")) == "0.0300"
+    assert liberty.number(-1.7e308, "case") == Decimal("-1.7e308")
+    assert liberty.rows(['"0.1, 0.2"', '"0.3, 0.4"'], "case") == decimals("0.1, 0.2", "0.3, 0.4")
+
+
+def test_ragged_or_empty_rows_fail():
+    with pytest.raises(LibertyError, match="^case: rows of unequal length$"):
+        liberty.rows(['"0.1, 0.2"', '"0.3"'], "case")
+    assert liberty.rows(['"0.1, 0.2"', '"0.3"'], "case", equal=False) == decimals("0.1, 0.2", "0.3")
+    with pytest.raises(LibertyError, match="^case: has no rows of numbers$"):
+        liberty.rows([], "case")
+
+
+@pytest.mark.parametrize("case, says", [
+    ("template_twice.lib", "template table_2 is defined twice"),
+    ("unnamed_template.lib", "one lu_table_template has no name"),
+])
+def test_bad_templates_fail(case, says):
+    print(f"reading the templates of {case}")
+    with pytest.raises(LibertyError, match=f"^{case}: {says}$"):
+        liberty.templates(liberty.parse(CASES / case, case), case)
+
+
+class CaseError(RuntimeError):
+    pass
+
+
+def test_reader_errors_are_raised_again_as_the_callers_class():
+    @liberty.raised_as(CaseError)
+    def failing(error):
+        raise error
+
+    with pytest.raises(CaseError, match="^case: has no time_unit$"):
+        failing(LibertyError("case: has no time_unit"))
+    print("other errors pass unchanged")
+    with pytest.raises(ValueError):
+        failing(ValueError("case"))

@@ -60,7 +60,9 @@ does not sensitise the arc, and one that does not settle stops it with the point
 | leakage | every state of CLK, D and the stored value |
 
 The growth limit matters because just above the capture-failure point the master resolves slowly and Q
-arrives much later than the table says. A pulse width is never less than the clock's own ramp (a pulse
+arrives much later than the table says. The setup, hold and pulse-width searches run with a truncation
+error tolerance (trtol) of 1 instead of the sign-off's 0.15, because they only judge pass or fail. In a
+trial at the typical corner this took a third less time and moved no value by more than 1.3 ps. A pulse width is never less than the clock's own ramp (a pulse
 that reaches both rails), as in the kit's tables.
 
 ## When a cell fails
