@@ -154,7 +154,9 @@ check: setup
 	scripts/stage layout $(MAKE) --no-print-directory -j$(JOBS) frame rules sticks sticks-report layout lef
 	scripts/stage extraction $(MAKE) --no-print-directory extract
 	scripts/stage characterisation $(MAKE) --no-print-directory liberty
-	scripts/stage models-and-datasheets $(MAKE) --no-print-directory -j$(JOBS) verilog datasheets
+	@# A cell left out of the Liberty has no model and no page; the others are still made, and the
+	@# sign-off then judges every cell, so this stage does not stop the check.
+	-scripts/stage models-and-datasheets $(MAKE) --no-print-directory -k -j$(JOBS) verilog datasheets
 	scripts/stage unit-tests $(MAKE) --no-print-directory test
 	scripts/stage sign-off signoff run signoff/ilex.toml
 

@@ -30,8 +30,8 @@ doc/characterisation.md says how the Liberty is made.
 | ilex_aoi222_1 | Y = !(A1&A2 \| B1&B2 \| C1&C2), drive 1 | 9 | A1 to Y 339 rise, 179 fall | Liberty and arcs pass |
 | ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 18 | A to Y 214 rise, 146 fall | Liberty and arcs pass |
 
-The timing is that of views/lib/ilex_typ_1p20V_25C.lib, as `make liberty` wrote it in `bash .ci/run` on a
-clean clone of commit 916d873 and as the Verilog models give it. Delays are at an input slew of 96.6 ps
+The timing is that of views/lib/ilex_typ_1p20V_25C.lib, as `make liberty` wrote it in `bash .ci/run` pinned to
+two cores on a clean clone of commit ebb0791 and as the Verilog models give it. Delays are at an input slew of 96.6 ps
 and a load of 23.4 fF, each the slowest side state of its arc. Setup and hold are at 18.6 ps on D and CLK,
 each the larger of the D rise and fall value, with the clock-to-Q growth rule of doc/characterisation.md.
 At the same point the kit's Liberty gives sg13g2_dfrbp_1 a clock-to-Q of 287 ps rise and 262 ps fall. Both
@@ -48,7 +48,7 @@ so do not count on upset immunity before then.
 
 ## What the sign-off shows today
 
-These results come from `signoff run signoff/ilex.toml` in the same CI run of 916d873.
+These results come from `signoff run signoff/ilex.toml` in the same CI run of ebb0791.
 
 - Every drawn cell passes the kit's DRC rules that the sign-off runs, LVS, extraction, the LEF check,
   abutment with the kit's cells and with each other, originality and the logic check of the extracted
