@@ -38,9 +38,10 @@ First review
        (finding 18). The pair study and the edge window are planned for ``make study``, outside CI
        (finding 12). The project's own runs use one thread each and a pool sized from the cores
        (``ilex/spice.py``).
-     - The stage times that ``.ci/run`` prints. Characterisation took 347 s on 8 cores (commit 916d873)
-       and 1033 s pinned to two cores (commit ebb0791, whose flip-flop searches run a third faster), over
-       the plan's 5 and 13 minutes. The flip-flop takes about half of the 2,000 to 2,700 core seconds.
+     - The stage times that ``.ci/run`` prints. Characterisation took 232 s on 8 cores (commit 5e4a019)
+       against the plan's 5 minutes, and 1033 s pinned to two cores (commit ebb0791, the same
+       characteriser) against its 13 minutes. The flip-flop takes about half of the 2,000 to 2,700 core
+       seconds.
        The studies are pending rows ``roadmap:study:seu_single``, ``roadmap:study:pair_strikes`` and
        ``roadmap:study:edge_window``.
    * - 3
@@ -287,9 +288,9 @@ and the changes, and worked cases through them.
        ``.ci/run``. With the runner and the generated prerequisites, a clean clone took 726 s on 8 cores
        (commit 8a9e5e6) and 1095 s pinned to two cores (commit 11a20b6), against 355 s and 465 s at
        c3a1bd6 as the plan records them. The unit tests took 312 s and 379 s, and the sign-off 124 s and
-       393 s. With characterisation, Verilog and datasheets, a clean clone took 1229 s on 8 cores (commit
-       916d873) and 2162 s pinned to two cores (commit ebb0791). The unit tests then took 463 s and 470 s,
-       and the sign-off 137 s and 271 s.
+       393 s. With characterisation, Verilog and datasheets, a clean clone took 937 s on 8 cores (commit
+       5e4a019) and 2162 s pinned to two cores (commit ebb0791). The unit tests then took 323 s and 470 s,
+       and the sign-off 100 s and 271 s.
 
 Review of the pin-shape change
 ------------------------------
