@@ -10,7 +10,7 @@ from concurrent.futures import as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ilex import cdl, liberty, names, spice
+from ilex import cdl, lef, liberty, names, spice
 
 GENERATOR = "ilex.char"
 SUPPLIES = ("VDD", "VSS")
@@ -429,14 +429,12 @@ def run_job(job, context):
 # Liberty cell groups
 
 def area(lef_path, name):
-    """Width times height of the LEF's SIZE line (um2)."""
-    lef_path = Path(lef_path)
-    if not lef_path.is_file():
-        raise CharError(f"{name}: LEF {spice.shown(lef_path)} does not exist")
-    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", lef_path.read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise CharError(f"{name}: {spice.shown(lef_path)} has {len(found)} SIZE lines, not one")
-    return float(found[0][0]) * float(found[0][1])
+    """Width times height of the cell's SIZE line in its LEF (um2)."""
+    try:
+        width, height = lef.macro_size(lef_path, name)
+    except lef.LefError as error:
+        raise CharError(f"{name}: LEF {error}") from None
+    return width * height
 
 
 def when(state):

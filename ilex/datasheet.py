@@ -15,6 +15,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from ilex import frame, kit, liberty, names, spice
+from ilex.lef import LefError, macro_size
 from ilex.layers import LAYERS
 
 GENERATOR = "ilex.datasheet"
@@ -411,18 +412,10 @@ def read_description(path, name):
 
 def lef_size(path, macro, what):
     """Width and height in um of MACRO from the SIZE line of the LEF at PATH."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{what} {shown_kit(path)} does not exist")
-    text = path.read_text(errors="replace")
-    block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
-                      re.S | re.M)
-    if not block:
-        raise DatasheetError(f"{what} {shown_kit(path)} has no MACRO {macro}")
-    size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1), re.M)
-    if len(size) != 1:
-        raise DatasheetError(f"{what} {shown_kit(path)}: MACRO {macro} has {len(size)} SIZE lines, not one")
-    return tuple(number(value, f"{shown_kit(path)}: SIZE of {macro}") for value in size[0])
+    try:
+        return macro_size(path, macro)
+    except LefError as error:
+        raise DatasheetError(f"{what} {str(error).replace(str(path), shown_kit(path), 1)}") from None
 
 
 def sites(width, site, what):

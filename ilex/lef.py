@@ -1,5 +1,7 @@
 """LEF abstracts of generated cells"""
 import argparse
+import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,6 +20,27 @@ AREA_DIGITS = 4
 
 class LefError(RuntimeError):
     pass
+
+
+def macro_size(path, macro):
+    """Width and height (um) of MACRO from its SIZE line in the LEF at PATH."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path} does not exist")
+    text = path.read_text(errors="replace")
+    block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.S | re.M)
+    if not block:
+        raise LefError(f"{path} has no MACRO {macro}")
+    size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1), re.M)
+    if len(size) != 1:
+        raise LefError(f"{path}: MACRO {macro} has {len(size)} SIZE lines, not one")
+    try:
+        width, height = (float(value) for value in size[0])
+    except ValueError:
+        raise LefError(f"{path}: cannot read the SIZE {' BY '.join(size[0])} of {macro}") from None
+    if not all(math.isfinite(value) and value > 0 for value in (width, height)):
+        raise LefError(f"{path}: the SIZE {' BY '.join(size[0])} of {macro} is no positive size")
+    return width, height
 
 
 @dataclass

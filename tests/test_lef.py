@@ -1,4 +1,5 @@
 """LEF writer tests"""
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -390,3 +391,28 @@ def test_cdl_without_pininfo(tmp_path):
 def test_cdl_with_bad_direction(tmp_path):
     print("CDL with an unknown pin direction")
     expect_error(tmp_path, "lef_probe_bad_pininfo.cdl.*A:X", cdl_name="lef_probe_bad_pininfo.cdl", error=cdl.CdlError)
+
+
+# SIZE of one macro
+
+def test_macro_size_of_the_kit_lef():
+    width, height = lef.macro_size(kit.stdcell("lef"), "sg13g2_nand2_1")
+    print(f"sg13g2_nand2_1 {width} by {height} um")
+    assert (width, height) == (1.92, 3.78)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "does not exist"),
+    ("MACRO other\n  SIZE 1 BY 3.78 ;\nEND other\n", "has no MACRO case_1"),
+    ("MACRO case_1\n  SIZE 1 BY 3.78 ;\n  SIZE 2 BY 3.78 ;\nEND case_1\n", "has 2 SIZE lines, not one"),
+    ("MACRO case_1\nEND case_1\n", "has 0 SIZE lines, not one"),
+    ("MACRO case_1\n  SIZE 1.9x BY 3.78 ;\nEND case_1\n", "cannot read the SIZE 1.9x BY 3.78"),
+    ("MACRO case_1\n  SIZE 0 BY 3.78 ;\nEND case_1\n", "is no positive size"),
+])
+def test_macro_size_refused(tmp_path, text, says):
+    path = tmp_path / "case.lef"
+    if text is not None:
+        path.write_text(text)
+    print(f"LEF {text!r}")
+    with pytest.raises(lef.LefError, match=re.escape(says)):
+        lef.macro_size(path, "case_1")
