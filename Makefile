@@ -15,7 +15,7 @@ BUILT_VIEWS := $(foreach c,$(CELLS),build/cdl/$(c).cdl build/lef/$(c).lef)
 JOBS ?= $(shell nproc)
 DEPS := build/deps.mk
 
-.PHONY: setup library netlist model verilog equivalence writebench frame rules names sticks sticks-report layout lef extract liberty datasheets views test check signoff clean FORCE
+.PHONY: setup library netlist model verilog equivalence writebench frame rules names sticks sticks-report layout lef extract liberty datasheets block block-views views test check signoff clean FORCE
 .DELETE_ON_ERROR:
 # second expansion gives each netlist the imports of its own cell file
 .SECONDEXPANSION:
@@ -130,14 +130,31 @@ datasheets: $(DATASHEETS)
 $(DATASHEETS): build/datasheets/%.md: build/cells/%.json build/gds/%.gds build/lef/%.lef $(LIBERTY) signoff/ilex.limits.toml $(IMPORTS.ilex.datasheet) $(VENV)/.done
 	$(PY) -m ilex.datasheet $* --liberty-dir build/lib --json build/cells/$*.json --gds build/gds/$*.gds --lef build/lef/$*.lef --out-dir build/datasheets
 
+# Routed block of block/ with the kit's cells and ours. It reads the own views as built and never
+# builds them, so a missing one stops it before synthesis (make library builds them). Name the views
+# by absolute path, which no rule makes, so that make only compares their times.
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/ilex_block/base
+BLOCK_VIEWS := $(abspath $(foreach c,$(CELLS),build/lef/$(c).lef build/gds/$(c).gds) $(LIBERTY))
+block: build/block/report.md
+
+block-views: $(IMPORTS.ilex.block)
+	$(PYTHON3) -m ilex.block views $(CELLS)
+
+$(BLOCK_RESULTS)/6_final.odb: $(wildcard $(BLOCK_VIEWS)) $(wildcard block/*) signoff/ilex.limits.toml $(IMPORTS.ilex.block) | block-views
+	$(PYTHON3) -m ilex.block flow $(CELLS)
+
+build/block/report.md: $(BLOCK_RESULTS)/6_final.odb $(IMPORTS.ilex.block)
+	$(PYTHON3) -m ilex.block report $(CELLS) --out $@
+
 # committed views
-views: $(BUILT_VIEWS) $(foreach c,$(CELLS),build/verilog/$(c).v) $(LIBERTY) $(DATASHEETS)
+views: $(BUILT_VIEWS) $(foreach c,$(CELLS),build/verilog/$(c).v) $(LIBERTY) $(DATASHEETS) build/block/report.md
 	mkdir -p views/cdl views/lef views/verilog views/lib doc/datasheets
 	cp build/cdl/*.cdl views/cdl/
 	cp build/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
 	cp $(LIBERTY) views/lib/
 	cp build/datasheets/* doc/datasheets/
+	cp build/block/report.md doc/block.md
 
 # tests and sign-off
 test: $(VENV)/.done
@@ -157,6 +174,9 @@ check: setup
 	@# A cell left out of the Liberty has no model and no page; the others are still made, and the
 	@# sign-off then judges every cell, so this stage does not stop the check.
 	-scripts/stage models-and-datasheets $(MAKE) --no-print-directory -k -j$(JOBS) verilog datasheets
+	@# A block that fails leaves the routed check of the sign-off without its files, so that check
+	@# fails, and the tests and the other checks still run.
+	-scripts/stage block $(MAKE) --no-print-directory block
 	scripts/stage unit-tests $(MAKE) --no-print-directory test
 	scripts/stage sign-off signoff run signoff/ilex.toml
 

@@ -1,0 +1,9 @@
+module tiny (a,
+    y);
+ input a;
+ output y;
+
+ sg13g2_inv_1 _1_ (.A(a),
+    .Y(y));
+ sg13g2_inv_1 _2_ .A(a), .Y();
+endmodule

@@ -72,18 +72,18 @@ The sign-off prints four notes that limit what these results mean.
 | wire resistance is extracted only where parasitics = "rc" | The library uses the default C-only extraction, and characterisation must use the very netlist that the sign-off simulates. With parasitics = "rc" the clock-to-Q ratio rose to 1.3993 (typical) and 1.3755 (slow), because the flip-flop's rise grew from 297.0 ps to 302.2 ps at the typical corner (`signoff run` of the spec rows on a copy of c3a1bd6 with that one setting changed). | `roadmap:study:wire_resistance` |
 | leakage was not compared in states that the DC operating point loses: ilex_dfsei_1 | With nothing to hold it, a DC operating point of the flip-flop may land in either stored value, and the sign-off leaves out the states where it lost the one it wanted. The characteriser takes each of the eight states with nodesets on h, hr, hb and hbr and stops unless Q holds the stored value there. | none |
 
-Only the verdict SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, because the routed block,
-the SEU rows and the flip-flop's area bound are not met. Each is a row of signoff/pending.
+Only the verdict SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, because the SEU rows and
+the flip-flop's area bound are not met. Each is a row of signoff/pending.
 
 ## Building and testing
 
 You need the tools of this machine on PATH (ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, Yosys,
-OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`. Two commands cover everything:
+OpenROAD, OpenSTA), OpenROAD flow scripts in `$FLOW_HOME` and the kit under `$PDK_ROOT/ihp-sg13g2`. Two commands cover everything:
 
 ```
 make library    # venvs, kit frame and rules, netlists, name check, equivalence, write bench, sticks, layout, LEF,
                 # extraction, Liberty, Verilog, datasheets
-make check      # the same stages, then the unit tests and the sign-off, each stage timed
+make check      # the same stages, then the routed block, the unit tests and the sign-off, each stage timed
 ```
 
 `make library` creates two venvs. `.venv` holds the flow's own packages (klayout, networkx, numpy,
@@ -103,6 +103,22 @@ The project's own ngspice runs (the write bench, characterisation, the sizing an
 tests) go through ilex/spice.py. It reads the corners from signoff/ilex.limits.toml, writes the same model
 lines as the sign-off's decks and runs one thread for each ngspice process, as many processes as the cores
 that the process may use.
+
+## Routed block
+
+`make block` places and routes block/ilex_block.v, a small frame decoder with a CRC-8 check, a control
+register and an error counter, with OpenROAD flow scripts on the ihp-sg13g2 platform (`$FLOW_HOME`). The
+kit's cells and the own cells sit side by side in its rows. Its 25 data registers are ilex_dfsei_1, its
+read port maps to ilex_aoi222_1, and one output each instantiates the other gates, so that the block uses
+every row cell. The block takes the own LEF, GDS and Liberty from build/ and never builds them, so run
+`make library` first. A missing view stops it before synthesis with the file's name, and a failed flow
+step stops it with the last lines of that step's log. The flow writes under build/block/, and
+build/block/report.md gives the instances by cell, the core area, the utilisation and the worst slack at
+both corners from OpenSTA on the routed netlist with its extracted parasitics. `make views` copies the
+report to doc/block.md. It names its run, so the sign-off does not hold it equal to a rebuilt one.
+
+The sign-off's routed check takes the final odb and GDS from `[routed]` in signoff/ilex.toml, checks that
+the block uses every row cell as now drawn, and runs the kit's DRC and LVS on it.
 
 ## Adding a cell
 
@@ -131,6 +147,7 @@ The list of what is not met yet is signoff/pending. It names every failing sign-
 | ilex/ | the Python package of the flow |
 | benches/ | SPICE benches and the reference netlists of the hardening notes |
 | scripts/ | the sizing and form studies, the stage timer and the remake of one cell for a planted fault |
+| block/ | the routed block's RTL, timing constraints and flow configuration |
 | signoff/ | sign-off configuration and the pending list |
 | views/ | committed CDL, LEF, Liberty and Verilog, copied from build/ by `make views` |
 | doc/ | datasheets, characterisation, cell widths, the nor4_4 form study, hardening notes and the design review table |
