@@ -78,7 +78,8 @@ First review
      - The flow ignores ADDITIONAL_LIBS on ihp-sg13g2.
      - high
      - The block uses ADDITIONAL_TYP_LIBS (and ADDITIONAL_SLOW_LIBS with CORNERS).
-     - Pending rows ``ilex:routed`` and ``roadmap:step:block``.
+     - ``make block`` in the CI run of eca697c pinned to two cores. Synthesis read the own typical Liberty,
+       the flow timed both corners, and sign-off check routed passed on the block.
    * - 8
      - The frame step stopped on the kit's own cells, whose NWell and pSD edges differ.
      - medium
@@ -90,7 +91,8 @@ First review
      - high
      - Metal1 tracks run over the whole height between the rails, contacted stubs are obstacles, and gate
        contacts may sit outside the channel. Metal2 is allowed in the flip-flop only, as obstruction.
-     - Sign-off checks drc and lvs on the flip-flop. The routed block is pending (``ilex:routed``).
+     - Sign-off checks drc and lvs on the flip-flop, and check routed on the block, which the router
+       finished with no violation (CI run of eca697c).
    * - 10
      - Mid-phase strikes miss the write window around the rising edge.
      - medium
@@ -315,8 +317,7 @@ trial's reports.
      - high
      - The block's filler after routing is sg13g2_fill_1 and sg13g2_fill_2, which carry only rails. The
        own edge rule is dropped.
-     - Pending rows ``ilex:routed`` and ``roadmap:step:block``, where sign-off runs the kit's DRC on the
-       block.
+     - Sign-off check routed, where the kit's DRC found no violation on the block (CI run of eca697c).
    * - 23
      - The pin rule had no number, and the offset count alone does not explain the violations.
      - medium

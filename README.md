@@ -62,6 +62,8 @@ These results come from `signoff run signoff/ilex.toml` in the same CI run of eb
   slow_1p08V_125C (the speed bench, both cells extracted, limit 1.6).
 - Strikes of 2 mA on h and hr in a 20 ns CLK-high phase flip nothing (the long_high rows, 4 cases at each
   corner).
+- The routed block uses every row cell as now drawn, and the kit's DRC and LVS find nothing on it (check
+  routed in the CI runs of eca697c, doc/block.md).
 
 The sign-off prints four notes that limit what these results mean.
 
@@ -150,5 +152,5 @@ The list of what is not met yet is signoff/pending. It names every failing sign-
 | block/ | the routed block's RTL, timing constraints and flow configuration |
 | signoff/ | sign-off configuration and the pending list |
 | views/ | committed CDL, LEF, Liberty and Verilog, copied from build/ by `make views` |
-| doc/ | datasheets, characterisation, cell widths, the nor4_4 form study, hardening notes and the design review table |
+| doc/ | datasheets, characterisation, cell widths, the routed block's report, the nor4_4 form study, hardening notes and the design review table |
 | tests/ | unit tests, own cases in tests/cases and planted faults in tests/faults |
