@@ -126,6 +126,7 @@ def run_flow(root, cells, limits):
     work = root / WORK
     for folder in FLOW_FOLDERS:
         shutil.rmtree(work / folder, ignore_errors=True)
+    (work / "flow.json").unlink(missing_ok=True)
     work.mkdir(parents=True, exist_ok=True)
     log = work / "flow.log"
 
@@ -145,7 +146,7 @@ def run_flow(root, cells, limits):
     for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.sdc", "6_final.spef"):
         if not (final / name).is_file():
             raise BlockError(f"the flow ended without {final / name}; last lines of {log}:\n{tail(log)}")
-    facts = {"seconds": seconds, "cores": cores, "commit": commit(root), "corners": list(variables["CORNERS"].split())}
+    facts = {"seconds": seconds, "cores": cores, "commit": commit(root)}
     (work / "flow.json").write_text(json.dumps(facts, indent=1) + "\n")
     print(f"{GENERATOR}: flow done in {seconds} s", flush=True)
     return facts
@@ -277,7 +278,7 @@ def flow_facts(root):
 
 
 def metrics(root):
-    """Core area in um2 and utilisation as a fraction, from the flow's final report."""
+    """Core area in um2, utilisation as a fraction and worst setup and hold slack in ns, from the flow's final report."""
     path = flow_dirs(root)["logs"] / "6_report.json"
     if not path.is_file():
         raise BlockError(f"{path} does not exist")
@@ -378,7 +379,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", help="the report (step report)")
     arguments = parser.parse_args(argv)
-    limits = ROOT / "signoff" / "ilex.limits.toml"
+    limits = spice.LIMITS
     try:
         if arguments.step == "views":
             lefs, gds, libraries = views(ROOT, arguments.cells, limits)
