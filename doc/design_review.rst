@@ -134,7 +134,7 @@ checked against the plan as it stood, and each of them held.
      - Setup and hold are bisected to the point where clock-to-Q has grown by 10 % over its value with D
        settled early, with x = xr and h = hr after capture.
      - ``tests/test_char.py`` (``test_setup_rule_lengthens_setup``: at the typical corner and 18.6 ps
-       slews the rule gives 81.2 ps against 62.5 ps for capture alone), and the setup and hold items of
+       slews the rule gives 87.5 ps against 67.5 ps for capture alone), and the setup and hold items of
        sign-off check arcs, which find the cell working at each value and disturbed 30 % short of it.
    * - 3
      - The single-node study leaves out the master inverter outputs xb and xbr, yet meets its 36-case
@@ -341,3 +341,21 @@ trial's reports.
      - Pitch and offset are read from the platform's make_tracks.tcl, and the step stops if it cannot read
        them.
      - Pending row ``roadmap:step:pin_access``, whose LEF report tests are to cover a missing tracks file.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - 27
+     - Setup of ilex_dfsei_1 came from a DC start and was 8 to 12 % short of clocked use.
+     - high
+     - Setup, hold and pulse-width runs first write the old value with a CLK pulse.
+     - Spec row ``setup_clocked_outside`` (``benches/setup_clocked.sp``).

@@ -23,9 +23,11 @@ SEARCHES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 # truncation error than the sign-off's. In a trial at the typical corner this took a third less time and
 # moved each value by no more than 1.3 ps.
 SEARCH_OPTIONS = options_line(trtol="1")
-# Level of each hold node while the cell stores 1 (hb and hbr are the complements of h and hr). The
-# operating point starts from these nodesets, so no run spends a clock cycle on writing the old value.
-# The master nodes get none, because with CLK low they follow D, whatever is stored.
+# Level of each hold node while the cell stores 1 (hb and hbr are the complements of h and hr). Every
+# operating point starts from these nodesets. With CLK low, x and xb follow D, but the stack nodes of the
+# clocked C-elements that drive x and xr keep what the last CLK-high phase left, and an operating point
+# sets them by leakage instead. So the setup, hold and pulse-width runs first write the old value with a
+# CLK pulse, as the cell sees it in use.
 STORES_ONE = {"h": 1, "hr": 1, "hb": 0, "hbr": 0}
 # nodes that a pulse must leave as a long pulse leaves them
 WRITTEN = ("h", "hr", "hb", "hbr")
@@ -115,6 +117,18 @@ class Flop:
         self.store(old)
         return Sequence(self.bench, {self.clock: clock, self.data: old})
 
+    def cycle(self, old, slew, clock=0):
+        """OLD written by a CLK pulse with D at OLD, and the time from which D may move: LONG after the pulse
+        ends, or LONG after its rising edge where CLOCK is 1 and CLK stays high."""
+        # Keep CLK low for LONG before D moves. In a trial at 18.6 ps, letting D move 0.1 ns after the fall
+        # lengthened setup by another 1 to 10 ps, and the table holds setup after a settled CLK-low phase.
+        sequence = self.start(old)
+        rise_end = sequence.edge(self.clock, START, slew, True)
+        if clock:
+            return sequence, rise_end + LONG
+        fall_end = sequence.edge(self.clock, rise_end + LONG, slew, False)
+        return sequence, fall_end + LONG
+
     def run(self, sequence, load, stop, measures, names, may_fail=()):
         lines = sequence.lines() + [f"alter cload_{self.q} = {load:.6g}",
                                     f"tran {stop / 200:.6g} {stop:.6g} 0 {stop / 20:.6g}"]
@@ -140,14 +154,14 @@ class Flop:
         """One capture of NEW: D settles OFFSET before the edge (setup) or leaves NEW OFFSET after it (hold).
         Clock-to-Q, whether Q settled, and x = xr and h = hr after capture."""
         old = 1 - new
-        sequence = self.start(old)
+        sequence, ready = self.cycle(old, clock_slew)
         clock_ramp, data_ramp = ramp(self.bench, clock_slew), ramp(self.bench, data_slew)
         if kind == "setup":
-            middle = max(START + offset + data_ramp / 2, START + clock_ramp / 2)
+            middle = max(ready + offset + data_ramp / 2, ready + clock_ramp / 2)
             sequence.edge(self.data, middle - offset - data_ramp / 2, data_slew, bool(new))
             last_edge = middle - offset + data_ramp / 2
         else:
-            data_end = sequence.edge(self.data, START, FAST, bool(new))
+            data_end = sequence.edge(self.data, ready, FAST, bool(new))
             middle = max(data_end + EARLY + clock_ramp / 2, data_end + EARLY - offset + data_ramp / 2)
             sequence.edge(self.data, middle + offset - data_ramp / 2, data_slew, bool(old))
             last_edge = middle + offset + data_ramp / 2
@@ -328,8 +342,8 @@ def pulse(flop, level, new, slew, width):
     clock_ramp = ramp(flop.bench, slew)
     measures = []
     if level == "high":
-        sequence = flop.start(1 - new)
-        data_end = sequence.edge(flop.data, START, FAST, bool(new))
+        sequence, ready = flop.cycle(1 - new, slew)
+        data_end = sequence.edge(flop.data, ready, FAST, bool(new))
         start = data_end + EARLY
         sequence.edge(flop.clock, start, slew, True)
         end = sequence.edge(flop.clock, start + width, slew, False)
@@ -338,8 +352,8 @@ def pulse(flop, level, new, slew, width):
         measures = [flop.find(f"xdut.{node}", falls, f"{node}_falls") for node in ("hb", "hbr")]
     else:
         # D moves while CLK is high, so only the low pulse can take it in
-        sequence = flop.start(1 - new, clock=1)
-        data_end = sequence.edge(flop.data, START, FAST, bool(new))
+        sequence, ready = flop.cycle(1 - new, slew, clock=1)
+        data_end = sequence.edge(flop.data, ready, FAST, bool(new))
         start = data_end + GAP
         sequence.edge(flop.clock, start, slew, False)
         end = sequence.edge(flop.clock, start + width, slew, True)

@@ -20,11 +20,11 @@ module ilex_dfsei_1 (Q, CLK, D);
 	specify
 		(CLK => Q) = (346, 311);
 `ifdef YOSYS
-		$setuphold(posedge CLK, D, 89, 23);
+		$setuphold(posedge CLK, D, 100, 23);
 `else
-		$setuphold(posedge CLK, D, 89, 23, notifier);
+		$setuphold(posedge CLK, D, 100, 23, notifier);
 		$width(posedge CLK, 289, 0, notifier);
-		$width(negedge CLK, 123, 0, notifier);
+		$width(negedge CLK, 119, 0, notifier);
 `endif
 	endspecify
 

@@ -26,9 +26,10 @@ straight ramp whose 20 % to 80 % time is the index slew.
 
 Each ngspice session loads one cell at one corner once and then runs one group of arcs. Between points it
 changes the input sources and the load with `alter`. The flip-flop's stored value is chosen with
-`alterparam` and `reset` of a nodeset on its hold nodes, so no run spends a clock cycle on writing it. The
-sessions run side by side, one thread each, as many as the cores that the process may use. There are 80
-sessions for the seven cells at both corners.
+`alterparam` and `reset` of a nodeset on its hold nodes. The setup, hold and pulse-width runs then write
+it again with a CLK pulse, as described under the flip-flop below. The sessions run side by side, one
+thread each, as many as the cores that the process may use. There are 80 sessions for the seven cells at
+both corners.
 
 ## Combinational cells
 
@@ -58,6 +59,14 @@ does not sensitise the arc, and one that does not settle stops it with the point
 | CLK energy | a CLK pulse with D equal to the stored value, for each stored value (`when` "!D&!Q" and "D&Q") |
 | D energy and capacitance | D edges while CLK is low, where x and xr follow D |
 | leakage | every state of CLK, D and the stored value |
+
+Setup, hold and both pulse widths are taken after a clock cycle, as the cell sees them in use. Each run
+starts from the operating point of the old value, writes it again with a CLK pulse of 2 ns plus the ramp
+while D holds the old value, and keeps CLK low for at least 2 ns after its fall before D moves. For the
+CLK-low pulse width, CLK stays high after the rising edge of that pulse, and D moves 2 ns later. The pulse
+is needed because the stack nodes of the clocked C-elements that drive x and xr keep the charge of the
+last CLK-high phase while CLK is low. An operating point sets them by leakage instead, which makes a late
+D edge resolve sooner than in use.
 
 The growth limit matters because just above the capture-failure point the master resolves slowly and Q
 arrives much later than the table says. The setup, hold and pulse-width searches run with a truncation

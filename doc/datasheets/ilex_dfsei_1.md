@@ -45,12 +45,12 @@ Setup, hold and minimum pulse width are read with a slew of 18.6 ps on both the 
 
 | Constraint | Pin | Edge | Clock edge | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|
-| Setup | D | rise | rising edge of CLK | 81.3 | 129 |
-| Setup | D | fall | rising edge of CLK | 88.8 | 148 |
+| Setup | D | rise | rising edge of CLK | 87.5 | 141 |
+| Setup | D | fall | rising edge of CLK | 100 | 166 |
 | Hold | D | rise | rising edge of CLK | 22.5 | 26.3 |
-| Hold | D | fall | rising edge of CLK | -1.25 | -2.50 |
+| Hold | D | fall | rising edge of CLK | -2.50 | -2.50 |
 | Minimum pulse width | CLK | high pulse |  | 289 | 463 |
-| Minimum pulse width | CLK | low pulse |  | 123 | 196 |
+| Minimum pulse width | CLK | low pulse |  | 119 | 189 |
 
 ## Energy and leakage
 
