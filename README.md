@@ -22,7 +22,7 @@ doc/characterisation.md says how the Liberty is made.
 
 | Cell | Function | Width (sites) | Typical timing (ps) | State |
 |---|---|---|---|---|
-| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-hardened by design | 53 | CLK to Q 346 rise, 311 fall; setup 89, hold 23 | Liberty and arcs pass, SEU rows and area bound pending |
+| ilex_dfsei_1 | Q takes D at the rising edge of CLK, upset-hardened by design | 53 | CLK to Q 346 rise, 311 fall; setup 100, hold 23 | Liberty and arcs pass, SEU rows and area bound pending |
 | ilex_aoi22_2 | Y = !(A1&A2 \| B1&B2), drive 2 | 11 | A1 to Y 149 rise, 118 fall | Liberty and arcs pass |
 | ilex_aoi22_4 | Y = !(A1&A2 \| B1&B2), drive 4 | 20 | A1 to Y 112 rise, 92 fall | Liberty and arcs pass |
 | ilex_oai22_1 | Y = !((A1\|A2)&(B1\|B2)), drive 1 | 7 | A1 to Y 214 rise, 170 fall | Liberty and arcs pass |
@@ -31,9 +31,11 @@ doc/characterisation.md says how the Liberty is made.
 | ilex_nor4_4 | Y = !(A\|B\|C\|D), drive 4, buffered | 18 | A to Y 214 rise, 146 fall | Liberty and arcs pass |
 
 The timing is that of views/lib/ilex_typ_1p20V_25C.lib, as `make liberty` wrote it in `bash .ci/run` pinned to
-two cores on a clean clone of commit ebb0791 and as the Verilog models give it. Delays are at an input slew of 96.6 ps
-and a load of 23.4 fF, each the slowest side state of its arc. Setup and hold are at 18.6 ps on D and CLK,
-each the larger of the D rise and fall value, with the clock-to-Q growth rule of doc/characterisation.md.
+two cores on a clean clone of commit ebb0791 and as the Verilog models give it. The flip-flop's setup and hold
+are those that `make liberty` wrote on commit cc9107b, where the other figures of the table stayed the same.
+Delays are at an input slew of 96.6 ps and a load of 23.4 fF, each the slowest side state of its arc. Setup and
+hold are at 18.6 ps on D and CLK, each the larger of the D rise and fall value, taken after a clock cycle that
+writes the old value and with the clock-to-Q growth rule of doc/characterisation.md.
 At the same point the kit's Liberty gives sg13g2_dfrbp_1 a clock-to-Q of 287 ps rise and 262 ps fall. Both
 corners, all arcs, energy and leakage are in the datasheets.
 
@@ -58,6 +60,10 @@ These results come from `signoff run signoff/ilex.toml` in the same CI run of eb
   difference of 0.0 % and a largest of 3.4 %. It found the flip-flop working at its setup, hold and pulse
   widths and disturbed 30 % short of them, and pin capacitance, leakage and energy within its factor of
   1.35.
+- The clocked setup bench (benches/setup_clocked.sp) writes the old value with a CLK pulse before each
+  capture, as in use. It found the Liberty's setup of ilex_dfsei_1 at 18.6 ps within 0.75 ps of its own at
+  both corners and for both D edges, against a limit of 5 % or 2 ps (spec row setup_clocked_outside, in
+  `signoff run signoff/ilex.toml --only models,spec,rebuilt,lock` on the build of cc9107b).
 - The flip-flop's clock-to-Q is 1.3754 times that of sg13g2_dfrbp_1 at typ_1p20V_25C and 1.3601 times at
   slow_1p08V_125C (the speed bench, both cells extracted, limit 1.6).
 - Strikes of 2 mA on h and hr in a 20 ns CLK-high phase flip nothing (the long_high rows, 4 cases at each
