@@ -1,21 +1,18 @@
 """Setup of the clocked bench against the Liberty"""
 import argparse
-import math
 import os
-import re
 import sys
 import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from ilex import liberty
+from ilex import liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "ilex.toml"
 EDGES = ("rise", "fall")
 FIGURES = ("slew_ps",) + tuple(f"{kind}_{edge}{unit}" for edge in EDGES
                                for kind, unit in (("reference", "_ps"), ("setup", "_ps"), ("bracket", "")))
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # the Liberty's setup is met when the bench lies within 5 % of it or 2 ps
 SHARE = 0.05
 FLOOR_PS = 2.0
@@ -27,26 +24,12 @@ class SetupError(RuntimeError):
     pass
 
 
-def read_figures(text):
-    """The figures that the deck echoed, each exactly once and finite, with both brackets held."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise SetupError(f"{name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise SetupError(f"{name} = {value} is not a number") from None
-        if not math.isfinite(number):
-            raise SetupError(f"{name} = {value} is not finite")
-        found[name] = number
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SetupError(f"no {', '.join(missing)} in the bench output")
+def read_figures(text, where):
+    """The figures that the deck echoed, each once, from a run with no ngspice error and with both brackets held."""
+    try:
+        found = spice.read_values(text.splitlines(), where, FIGURES)
+    except spice.SpiceError as error:
+        raise SetupError(str(error)) from None
     for edge in EDGES:
         if found[f"bracket_{edge}"] != 1:
             raise SetupError(f"D {edge}: an offset of 0 did not fail or the bracket's upper end did not pass")
@@ -72,11 +55,11 @@ def liberty_path(config, corner):
 
 def liberty_setup(path, cell, slew_ps):
     """Setup (ps) of CELL's one setup_rising arc at its first slews, for D rise and D fall."""
-    where = f"{path}"
+    where = str(path)
     try:
         library = liberty.parse(path, where)
         templates = liberty.templates(library, where)
-        cells = [group for group in library.get_groups("cell") if liberty.text_of(group.args[0]) == cell]
+        cells = [group for group in library.get_groups("cell") if group.args and liberty.text_of(group.args[0]) == cell]
         if len(cells) != 1:
             raise SetupError(f"{where} holds {len(cells)} cells named {cell}, not one")
         arcs = [(pin, timing) for pin in cells[0].get_groups("pin") for timing in pin.get_groups("timing")
@@ -126,7 +109,7 @@ def main(argv=None):
     try:
         if not log.is_file():
             raise SetupError(f"no bench output at {log}")
-        bench = read_figures(log.read_text(errors="replace"))
+        bench = read_figures(log.read_text(errors="replace"), str(log))
         if arguments.liberty:
             path = Path(arguments.liberty)
         elif arguments.corner:

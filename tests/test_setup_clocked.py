@@ -52,9 +52,10 @@ def test_differences_keep_their_edge_and_sign():
 
 
 @pytest.mark.parametrize("case, liberty, says", [
-    ("missing.txt", "setup.lib", "no setup_fall_ps"),
-    ("garbled.txt", "setup.lib", "is not a number"),
-    ("twice.txt", "setup.lib", "printed twice"),
+    ("missing.txt", "setup.lib", "expected one line 'setup_fall_ps = value', found 0"),
+    ("garbled.txt", "setup.lib", "cannot read the value of setup_rise_ps"),
+    ("ngspice_error.txt", "setup.lib", "ngspice reported: Error: no such vector"),
+    ("twice.txt", "setup.lib", "expected one line 'setup_rise_ps = value', found 2"),
     ("no_bracket.txt", "setup.lib", "D fall: an offset of 0 did not fail"),
     ("no_such_file.txt", "setup.lib", "no bench output"),
     ("inside.txt", "no_such_file.lib", "does not exist"),
